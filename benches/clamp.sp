@@ -1,0 +1,42 @@
+* ----------------------------------------------------------------------------
+* clamp.sp  clamp loop start-up after power-up, then low VIN
+* ----------------------------------------------------------------------------
+.include spice/wurgate.sp
+
+* VCC ramps with CTRL low and the generator already at 9 V
+Vcc     vcc     0   pwl(0 0 1u {vdd})
+Ven     en_s    0   pwl(0 0 1u {vdd})
+Ren     en_s    en  1k
+Vclk    clk_s   0   pulse(0 {vdd} 1u 5n 5n 45n 100n)
+Rclk    clk_s   clk 1k
+Vctrl   ctrl_s  0   pwl(0 0 1.5u 0 1.505u {vdd})
+Rctrl   ctrl_s  ctrl 1k
+
+* closed at 9 V, then down to 2.0, 1.5, 1.0 and 0.5 V
+* near 1 V the copy path is out of headroom and the stack alone holds VSG
+Vgen    gen     0   pwl(0 9  5.5u 9  5.6u 2.0  6.5u 2.0  6.6u 1.5  7.5u 1.5  7.6u 1.0  8.5u 1.0  8.6u 0.5  9.5u 0.5)
+Rgen    gen     in  10
+Rload   out     0   1k
+
+XDUT    in out ctrl en clk vcc 0 wurgate
+
+.control
+set num_threads=1
+tran 1n 9.5u
+write clamp.raw
+
+let vsg = v(xdut.s) - v(xdut.g)
+meas tran t_on when v(ctrl)=1.0 rise=1
+meas tran vclamp find vsg at=5.4u
+let band = abs(vsg - vclamp)/vclamp - 0.05
+meas tran t_settle when band=0 cross=last from=1.5u to=5.5u
+let settle_us = (t_settle - t_on)*1e6
+echo "settle_us = $&settle_us"
+echo "vclamp = $&vclamp"
+meas tran vsg_2v0 find vsg at=6.45u
+meas tran vsg_1v5 find vsg at=7.45u
+meas tran vsg_1v0 find vsg at=8.45u
+meas tran vsg_0v5 find vsg at=9.45u
+meas tran vsg_peak max vsg from=1.5u to=9.5u
+.endc
+.end

@@ -1,0 +1,95 @@
+* ----------------------------------------------------------------------------
+* wurgate_tie.sp  gate tie with pulsed pull-up
+* ----------------------------------------------------------------------------
+.subckt wurgate_tie S G ON VCC GND
+
+* ----------------------------------------------------------------------------
+* S domain
+* ----------------------------------------------------------------------------
+
+* hold resistor
+XRH   S    G    GND  sky130_fd_pr__res_high_po W=0.35 L=1500  $ 1.5 Mohm, 2.5 uA at VSG 3.7 V
+
+* pull-up
+* W 100 lifts 15 pF to S in 20 ns at VSG 1.8 V, ss -20 C and 2.0 V
+XMPU  G    P    S    S    sky130_fd_pr__pfet_g5v0d10v5 W=100 L=0.5 ad=29 as=29 pd=200.58 ps=200.58
+
+* pull-up gate coupling and hold
+* 1.15 pF against about 0.2 pF on P couples 0.8 to 0.9 of the K step. The
+* 1 Mohm hold gives 1.4 us, so P loses under 15% over the pulse.
+XCC   P    K    sky130_fd_pr__cap_mim_m3_1 W=24 L=24
+XRP   S    P    GND  sky130_fd_pr__res_high_po W=0.35 L=1000
+
+* pull-up gate clamp
+* Three diodes stay off for the pulse at 2.0 V and hold VSG at 4.5 V for a
+* 90 V/us S edge with ON low (ss -20 C). The drain junctions of MD3 and ML
+* are the only clamp above S, so P can sit 0.5 to 1 V over S for a short time.
+XMD1  D1   D1   S    S    sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMD2  D2   D2   D1   S    sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMD3  P    P    D2   S    sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* pull-up lock
+* While ON is high the lock ties P to S, so an S edge of any rate cannot turn
+* the pull-up on. A dv/dt sensor is not used because it lets slow edges
+* through and would also stop the pull-up from tracking S edges with ON low.
+* Q sits near GND at low S and 2.8 to 3.5 V below S at high S. ON falling
+* releases the lock in about 30 ns, well before the one-shot fires.
+XML   P    Q    S    S    sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 0.1 mA at VDS 0.3 V, S 1.5 V
+XRQ   S    Q    GND  sky130_fd_pr__res_high_po W=0.35 L=250
+XMQ1  Q1   Q1   S    S    sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMQ2  Q    Q    Q1   S    sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* lock current sink
+* The mirror runs at small overdrive, so Q stays near GND at low S while the
+* current drawn from S is limited to 10 uA at 2.0 V and 33 uA at 4.2 V.
+XRB   ON   BIAS GND  sky130_fd_pr__res_high_po W=0.35 L=400
+XMNB  BIAS BIAS GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNL  Q    BIAS GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ ratio 4
+
+* ----------------------------------------------------------------------------
+* one-shot, VCC domain
+* ----------------------------------------------------------------------------
+
+* input inverter
+XMN0  ONB  ON   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP0  ONB  ON   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* fire delay, falling edge only
+* 190 ns at ss -20 C and 2.0 V, 80 ns at ff 85 C, after the pull-down release
+XMN1  X1   ONB  Y1   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1  X1   ONB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR1   Y1   GND  GND  sky130_fd_pr__res_high_po W=0.35 L=280
+XC1   X1   GND  sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XMN2  DB   X1   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2  DB   X1   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* end delay, falling edge only
+* pulse of 210 ns at ss -20 C and 2.0 V, 100 ns at ff 85 C
+XMN3  X2   ONB  Y2   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP3  X2   ONB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR2   Y2   GND  GND  sky130_fd_pr__res_high_po W=0.35 L=650
+XC2   X2   GND  sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XMN4  EB   X2   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP4  EB   X2   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN5  E    EB   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP5  E    EB   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pulse gate
+* ONB is the third input, so the race of the two delays on ON rising cannot
+* fire the pulse.
+XMN6  N3   DB   N6A  GND  sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN7  N6A  E    N6B  GND  sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN8  N6B  ONB  GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP6  N3   DB   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP7  N3   E    VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP8  N3   ONB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* coupling capacitor driver
+* K must stay stiff while the lock passes S edges into the capacitor, and its
+* rising edge is kept slower than its fall to limit the kick of P above S.
+XMN9  KB   N3   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP9  KB   N3   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN10 K    KB   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ fall in 5 ns at 2.0 V
+XMP10 K    KB   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ 0.1 mA at 0.25 V drop
+
+.ends wurgate_tie

@@ -1,0 +1,306 @@
+# ----------------------------------------------------------------------------
+# test_stress.py  device stress on known waveforms
+# ----------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from test_rawfile import raw_header, write_raw  # noqa: E402
+from wurgate import stress  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+
+
+def run(folder, capsys, *options):
+    status = stress.main(["--dir", str(folder), *options])
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+def figures(text):
+    values, worst = {}, {}
+    for line in text.splitlines():
+        if " worst: " in line:
+            name, rest = line.split(" worst: ")
+            worst[name] = rest
+        elif " = " in line:
+            name, value = line.split(" = ")
+            values[name] = float(value)
+    return values, worst
+
+
+def columns(waves, times):
+    names = ["time"] + [f"v({node})" for node in waves]
+    rows = [[time] + [waves[node][index] for node in waves] for index, time in enumerate(times)]
+    return names, rows
+
+
+# ============================================================================
+# Hierarchical case with a known answer for every figure
+# ============================================================================
+
+DECK = """* stress case
+.include cells.spice
+XTOP A B C D W P VCC top
+.end
+"""
+
+CELLS = f"""* cells
+.subckt stage D G S W
+XN D G S 0 {NFET} w=1 l=0.5
+XP S G D W {PFET} w=2
++ l=0.5
+.ends stage
+.subckt top A B C D W P VCC
+X1 A B MID W stage
+XI D C MID P {NFET} w=1 l=0.5
+.ends top
+"""
+
+TIMES = [0.0, 1e-6, 2e-6, 3e-6, 4e-6]
+WAVES = {
+    "a":        [0, 0.5, 0, 0,    0.3],
+    "b":        [0, 4.5, 0, 0,    0],
+    "c":        [0, 0,   4, 0,    0],
+    "d":        [0, 0,   8, 0,    0],
+    "w":        [3, 3,   3, -0.4, 9.5],
+    "p":        [0, 0,   0, 0.25, 0],
+    "vcc":      [3, 3,   3, 3,    3],
+    "xtop.mid": [0, 0,   0, 0.1,  0.5],
+}
+
+EXPECTED = {
+    "vgs_max":           (4.5,  "xtop.x1.xn (g-s) at 1e-06 s"),
+    "vgd_max":           (4.5,  "xtop.x1.xp (g-d) at 1e-06 s"),
+    "vds_max":           (8.0,  "xtop.xi (d-s) at 2e-06 s"),
+    "nwell_min":         (-0.4, "xtop.x1.xp (b) at 3e-06 s"),
+    "pwell_forward_max": (0.25, "xtop.xi (b-d) at 3e-06 s"),
+    "junction_max":      (9.5,  "xtop.x1.xp (b-0) at 4e-06 s"),
+}
+
+
+def make_case(folder, waves=WAVES, deck=DECK, cells=CELLS, mode="binary"):
+    folder.mkdir(exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    (folder / "cells.spice").write_text(cells)
+    names, rows = columns(waves, TIMES)
+    write_raw(folder / "stress.raw", names, rows, mode)
+    return folder
+
+
+@pytest.mark.parametrize("mode", ["binary", "ascii"])
+def test_known_answer(tmp_path, capsys, mode):
+    status, out, err = run(make_case(tmp_path / "run", mode=mode), capsys)
+    assert status == 0, err
+    values, worst = figures(out)
+    assert list(values) == list(EXPECTED)
+    for name, (value, where) in EXPECTED.items():
+        assert values[name] == pytest.approx(value, abs=1e-9), name
+        assert worst[name] == where, name
+
+
+def test_deep_nwell_junction(tmp_path, capsys):
+    waves = dict(WAVES, vcc=[3, 3, 3, 3, 11.0], p=[0, 0, 0, 0.25, 0.5])
+    status, out, err = run(make_case(tmp_path / "run", waves), capsys)
+    assert status == 0, err
+    values, worst = figures(out)
+    assert values["junction_max"] == pytest.approx(10.5)
+    assert worst["junction_max"] == "xtop.xi (vcc-b) at 4e-06 s"
+
+
+def test_deep_nwell_option(tmp_path, capsys):
+    waves = dict(WAVES, vdnw=[0, 0, 12.0, 0, 0])
+    status, out, err = run(make_case(tmp_path / "run", waves), capsys, "--deep-nwell", "VDNW")
+    assert status == 0, err
+    values, worst = figures(out)
+    assert values["junction_max"] == pytest.approx(12.0)
+    assert worst["junction_max"] == "xtop.xi (vdnw-b) at 2e-06 s"
+
+
+# ============================================================================
+# Worst of two devices, in both orders
+# ============================================================================
+
+FLAT = f"""* flat extracted netlist
+X0 d1 g1 0 0 {NFET} w=1 l=0.5
+X1 d2 g2 0 0 {NFET} w=1 l=0.5
+XPMOS_NAME 0 0 0 0 {PFET} w=1 l=0.5
+.end
+"""
+
+
+@pytest.mark.parametrize("first, second, worst", [(3.0, 4.0, "x1"), (4.0, 3.0, "x0")])
+def test_two_devices_both_orders(tmp_path, capsys, first, second, worst):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "run.sp").write_text(FLAT)
+    waves = {"g1": [0, first, 0], "g2": [0, second, 0],
+             "d1": [0, 0, first + 6], "d2": [0, 0, second + 6]}
+    names, rows = columns(waves, [0.0, 1e-6, 2e-6])
+    write_raw(folder / "stress.raw", names, rows)
+
+    status, out, err = run(folder, capsys)
+    assert status == 0, err
+    values, where = figures(out)
+    assert values["vgs_max"] == pytest.approx(max(first, second))
+    assert where["vgs_max"] == f"{worst} (g-s) at 1e-06 s"
+    assert values["vds_max"] == pytest.approx(max(first, second) + 6)
+    assert where["vds_max"] == f"{worst} (d-s) at 2e-06 s"
+    assert where["junction_max"] == f"{worst} (d-b) at 2e-06 s"
+
+
+def test_nwell_below_ground_sign(tmp_path, capsys):
+    waves = dict(WAVES, w=[3, 3, 3, 0.4, 9.5])
+    status, out, err = run(make_case(tmp_path / "up", waves), capsys)
+    assert status == 0, err
+    assert figures(out)[0]["nwell_min"] == pytest.approx(0.4)
+
+    status, out, err = run(make_case(tmp_path / "down"), capsys)
+    assert figures(out)[0]["nwell_min"] == pytest.approx(-0.4)
+
+
+# ============================================================================
+# Includes
+# ============================================================================
+
+def test_includes_from_run_folder_and_project(tmp_path, capsys, monkeypatch):
+    project = tmp_path / "project"
+    (project / "spice").mkdir(parents=True)
+    (project / "spice" / "stage.sp").write_text(CELLS.split(".subckt top")[0])
+    monkeypatch.chdir(project)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+
+    kit = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "models.spice"
+    top = ".subckt top" + CELLS.split(".subckt top")[1]
+    deck = (f"* include search\n.include {kit}\n.include spice/stage.sp\n"
+            f".include cells.spice\nXTOP A B C D W P VCC top\n.end\n")
+    status, out, err = run(make_case(tmp_path / "run", deck=deck, cells=top), capsys)
+    assert status == 0, err
+    assert figures(out)[0]["vds_max"] == pytest.approx(8.0)
+
+
+# ============================================================================
+# Inputs that must fail
+# ============================================================================
+
+def test_missing_raw(tmp_path, capsys):
+    folder = make_case(tmp_path / "run")
+    (folder / "stress.raw").unlink()
+    status, out, err = run(folder, capsys)
+    assert status == 1 and out == ""
+    assert "cannot read raw file" in err
+
+
+def test_garbled_raw(tmp_path, capsys):
+    folder = make_case(tmp_path / "run")
+    blob = (folder / "stress.raw").read_bytes()
+    (folder / "stress.raw").write_bytes(blob[:-20])
+    status, out, err = run(folder, capsys)
+    assert status == 1 and out == ""
+    assert "short" in err
+
+
+def test_garbled_header(tmp_path, capsys):
+    folder = make_case(tmp_path / "run")
+    blob = (folder / "stress.raw").read_bytes().replace(b"\t3\tv(", b"\tthree\tv(")
+    (folder / "stress.raw").write_bytes(blob)
+    status, out, err = run(folder, capsys)
+    assert status == 1 and "bad variable line" in err
+
+
+def test_node_missing_from_raw(tmp_path, capsys):
+    waves = {name: wave for name, wave in WAVES.items() if name != "xtop.mid"}
+    status, out, err = run(make_case(tmp_path / "run", waves), capsys)
+    assert status == 1 and out == ""
+    assert "xtop.mid" in err
+
+
+def test_deep_nwell_missing(tmp_path, capsys):
+    waves = {name: wave for name, wave in WAVES.items() if name != "vcc"}
+    status, out, err = run(make_case(tmp_path / "run", waves), capsys)
+    assert status == 1 and "vcc" in err
+
+
+def test_nan_in_raw(tmp_path, capsys):
+    waves = dict(WAVES, b=[0, float("nan"), 0, 0, 0])
+    status, out, err = run(make_case(tmp_path / "run", waves), capsys)
+    assert status == 1 and "NaN" in err
+
+
+def test_no_time_points(tmp_path, capsys):
+    folder = make_case(tmp_path / "run")
+    names, _ = columns(WAVES, TIMES)
+    (folder / "stress.raw").write_bytes(raw_header(names, 0, "binary"))
+    status, out, err = run(folder, capsys)
+    assert status == 1 and "no time points" in err
+
+
+def test_no_device(tmp_path, capsys):
+    cells = "* cells\n.subckt top A B C D W P VCC\nR1 A B 1k\n.ends\n"
+    status, out, err = run(make_case(tmp_path / "run", cells=cells), capsys)
+    assert status == 1 and "no " in err and "instance found" in err
+
+
+def test_wrong_kit_name_is_no_device(tmp_path, capsys):
+    cells = CELLS.replace("sky130_fd_pr__", "nokit_")
+    status, out, err = run(make_case(tmp_path / "run", cells=cells), capsys)
+    assert status == 1 and "instance found" in err
+
+
+def test_missing_netlist(tmp_path, capsys):
+    folder = make_case(tmp_path / "run")
+    (folder / "run.sp").unlink()
+    status, out, err = run(folder, capsys)
+    assert status == 1 and "not found" in err
+
+
+def test_missing_include(tmp_path, capsys):
+    folder = make_case(tmp_path / "run")
+    (folder / "cells.spice").unlink()
+    status, out, err = run(folder, capsys)
+    assert status == 1 and "cells.spice not found" in err
+
+
+def test_no_run_folder(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert stress.main([]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# ============================================================================
+# ngspice output
+# ============================================================================
+
+def test_ngspice_raw_files(tmp_path, capsys):
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    folder = tmp_path / "run"
+    folder.mkdir()
+    shutil.copy(CASES / "stress_tiny.sp", folder / "run.sp")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=60, env={**os.environ, "HOME": str(tmp_path)})
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    outputs = []
+    for raw in ("stress.raw", "stress_ascii.raw"):
+        status, out, err = run(folder, capsys, "--raw", raw)
+        assert status == 0, err
+        outputs.append(out)
+        values, worst = figures(out)
+        assert values["vgs_max"] == pytest.approx(4.2, abs=1e-6)
+        assert worst["vgs_max"] == "xtop.x1.xn (g-s) at 3e-06 s"
+        assert values["vds_max"] == pytest.approx(8.4, abs=1e-6)
+        assert values["nwell_min"] == pytest.approx(-0.2, abs=1e-6)
+        assert worst["nwell_min"] == "xtop.x1.xp (b) at 2.5e-06 s"
+        assert values["junction_max"] == pytest.approx(8.4, abs=1e-6)
+        assert worst["junction_max"] == "xtop.x1.xn (d-b) at 3e-06 s"
+    assert outputs[0] == outputs[1]

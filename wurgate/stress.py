@@ -1,0 +1,163 @@
+# ----------------------------------------------------------------------------
+# stress.py  oxide and junction stress over every 5 V device
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .netlist import NetlistError, flatten, load
+from .rawfile import RawError, transient_plots
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+
+# figure          sense
+FIGURES = {
+    "vgs_max":           max,
+    "vgd_max":           max,
+    "vds_max":           max,
+    "nwell_min":         min,
+    "pwell_forward_max": max,
+    "junction_max":      max,
+}
+
+
+class StressError(Exception):
+    pass
+
+
+@dataclass
+class Worst:
+    value: float
+    device: str
+    terminals: str
+    time: float
+
+
+# ============================================================================
+# Devices
+# ============================================================================
+
+def find_devices(netlist_path, search):
+    try:
+        devices = flatten(load(netlist_path, search), [NFET, PFET])
+    except NetlistError as error:
+        raise StressError(str(error)) from None
+    if not devices:
+        raise StressError(f"{netlist_path}: no {NFET} or {PFET} instance found")
+    for device in devices:
+        if len(device.nodes) != 4:
+            raise StressError(f"{device.name}: {len(device.nodes)} terminals, expected d g s b")
+    for cell, figure in ((PFET, "nwell_min"), (NFET, "pwell_forward_max")):
+        if not any(device.cell == cell for device in devices):
+            raise StressError(f"{netlist_path}: no {cell} found, so {figure} cannot be measured")
+    return devices
+
+
+def stresses(device, voltage, deep_nwell):
+    """(figure, terminals, waveform) for every stress on one device."""
+    drain, gate, source, body = (voltage(node) for node in device.nodes)
+    yield "vgs_max", "g-s", np.abs(gate - source)
+    yield "vgd_max", "g-d", np.abs(gate - drain)
+    yield "vds_max", "d-s", np.abs(drain - source)
+
+    if device.cell == PFET:
+        yield "nwell_min", "b", body
+        yield "junction_max", "b-d", body - drain
+        yield "junction_max", "b-s", body - source
+        yield "junction_max", "b-0", body
+    else:
+        yield "pwell_forward_max", "b-d", body - drain
+        yield "pwell_forward_max", "b-s", body - source
+        yield "junction_max", "d-b", drain - body
+        yield "junction_max", "s-b", source - body
+
+        # isolated p-well over deep n-well
+        if device.nodes[3] != "0":
+            yield "junction_max", f"{deep_nwell}-b", voltage(deep_nwell) - body
+
+
+# ============================================================================
+# Measurement
+# ============================================================================
+
+def measure(devices, plots, deep_nwell="vcc"):
+    deep_nwell = deep_nwell.lower()
+    worst = {}
+
+    for plot in plots:
+        needed = {node for device in devices for node in device.nodes}
+        if any(device.cell == NFET and device.nodes[3] != "0" for device in devices):
+            needed.add(deep_nwell)
+        missing = sorted(node for node in needed if node != "0" and not plot.has(node))
+        if missing:
+            shown = ", ".join(missing[:8]) + (" ..." if len(missing) > 8 else "")
+            raise StressError(f"{len(missing)} device node(s) not in the raw file: {shown}")
+
+        time = plot.time
+        for device in devices:
+            for figure, terminals, wave in stresses(device, plot.voltage, deep_nwell):
+                sense = FIGURES[figure]
+                index = int(np.argmax(wave) if sense is max else np.argmin(wave))
+                value = float(wave[index])
+                best = worst.get(figure)
+                if best is None or sense(value, best.value) != best.value:
+                    worst[figure] = Worst(value, device.name, terminals, float(time[index]))
+    return worst
+
+
+def report(worst):
+    lines = []
+    for figure in FIGURES:
+        entry = worst[figure]
+        lines.append(f"{figure} = {entry.value:.6g}")
+        lines.append(f"{figure} worst: {entry.device} ({entry.terminals}) at {entry.time:.4g} s")
+    return "\n".join(lines)
+
+
+# ============================================================================
+# Command line
+# ============================================================================
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m wurgate.stress",
+        description="Worst oxide and junction stress of every 5 V device in a transient run.")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--netlist", default="run.sp", help="deck in the run folder")
+    parser.add_argument("--raw", default="stress.raw", help="raw file in the run folder")
+    parser.add_argument("--deep-nwell", default="vcc", help="net of the deep n-well")
+    args = parser.parse_args(argv)
+
+    try:
+        if not args.dir:
+            raise StressError("SIGNOFF_DIR is not set and no --dir was given")
+        folder = Path(args.dir)
+        if not folder.is_dir():
+            raise StressError(f"run folder {folder} does not exist")
+        netlist_path = folder / args.netlist
+        if not netlist_path.is_file():
+            raise StressError(f"netlist {netlist_path} not found")
+
+        devices = find_devices(netlist_path, [folder, Path.cwd()])
+        try:
+            plots = transient_plots(folder / args.raw)
+        except RawError as error:
+            raise StressError(str(error)) from None
+        worst = measure(devices, plots, args.deep_nwell)
+    except StressError as error:
+        print(f"stress: {error}", file=sys.stderr)
+        return 1
+
+    print(report(worst))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
