@@ -3,10 +3,11 @@
 * ----------------------------------------------------------------------------
 .include spice/wurgate.sp
 
-* closed switch: shifter output high, pump replaced by its settled level
-* the break sits at PD, where the clamp's sink (a high-impedance current output)
-* meets the driver's bias node; the clamp output is held at AC ground and its
-* current read, 1 A is injected on the driver side
+* Closed switch with the shifter output high and the pump replaced by its
+* settled level. The loop is broken at PD, where the clamp's sink, a
+* high-impedance current output, meets the driver's bias node. The clamp side
+* is held at AC ground and its current is read against 1 A injected on the
+* driver side, so the loop gain is the sink current over the injected one.
 Vcc     vcc     0   {vdd}
 Vneg    vneg    0   {-vdd}
 Vdrv    drv     0   0
@@ -31,10 +32,11 @@ let pm_min = 360
 foreach level 9 5
   alter vgen dc = $level
   ac dec 40 1k 10G
-  let loop_gain = i(Vprobe)
+  let loop_gain = -i(Vprobe)
   let gain_db = db(loop_gain)
   let phase_deg = 180/pi*cph(loop_gain)
   meas ac gain_dc find gain_db at=1k
+  meas ac phase_dc find phase_deg at=1k
   meas ac f_unity when gain_db=0 fall=1
   meas ac phase_unity find phase_deg at=f_unity
   let pm = 180 + phase_unity

@@ -13,19 +13,28 @@ XMK3   G   G   N2   S    sky130_fd_pr__pfet_g5v0d10v5 W=400 L=0.6 ad=116 as=116 
 * copy of the top diode, 1:10, cascoded from N2
 * the cascode holds the copy at the diode's own VSD; unshielded, DIBL at 8 V made the ratio 1:2
 XMC    CC  N1  S    S    sky130_fd_pr__pfet_g5v0d10v5 W=40  L=0.6 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMCC   CP  N2  CC   S    sky130_fd_pr__pfet_g5v0d10v5 W=40  L=0.6 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* narrow cascode: its overlap kicks CP when the stack falls with G
+XMCC   CP  N2  CC   S    sky130_fd_pr__pfet_g5v0d10v5 W=8   L=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * GND-referenced diode and copy
-XMG1   CP  CP  GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=4   L=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMG2   X   CP  GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=4   L=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Both sit in an isolated p-well at VNEG. A falling gate kicks CP below GND
+* through the cascode's overlap, which forward biased a grounded p-well by 0.6 V.
+XMG1   CP  CP  GND  VNEG sky130_fd_pr__nfet_g5v0d10v5 W=4   L=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG2   X   CP  GND  VNEG sky130_fd_pr__nfet_g5v0d10v5 W=4   L=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VCC mirror
 XMP1   X   X   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8   L=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP2   Y   X   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8   L=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * VNEG mirror sinking from PD, isolated p-well at VNEG
-* 1:4 gain, so 25 uA in the stack takes 10 uA from PD
+* 1:2 gain, so 25 uA in the stack takes 5 uA from PD
 XMV1   Y   Y   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 W=4   L=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMV2   PD  Y   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 W=16  L=2   ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMV2   PD  Y   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 W=8   L=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* loop compensation at G
+* 29 pF from G to S puts the G pole well below the PD pole of the driver;
+* 400 ohm in series adds a zero near 14 MHz for margin at 4.2 V
+XCG    S   GZ  sky130_fd_pr__cap_mim_m3_1 W=120 L=120
+XRZ    GZ  G   GND       sky130_fd_pr__res_high_po   W=2.85 L=3.1
 
 .ends wurgate_clamp

@@ -7,6 +7,11 @@
 * wide for VGS under 1.2 V at 0.4 mA, so VDS stays under 10.2 V with G at 9 V
 XMCAS  G   GND NC   NC   sky130_fd_pr__nfet_g5v0d10v5 W=100 L=0.5 ad=29   as=29   pd=200.58 ps=200.58
 
+* cascode source keeper
+* Holds NC near GND while the switch is open; leakage from the drain at S
+* otherwise floats NC and its p-well up to 6.7 V. 1 Mohm costs 1 uA when closed.
+XRNC   NC  GND GND       sky130_fd_pr__res_high_po   W=0.35 L=1080
+
 * pull-down
 * VGS held near two thresholds: 0.2 to 0.4 mA at any VCC
 XMPD   NC  PD  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 W=5   L=1   ad=1.45 as=1.45 pd=10.58 ps=10.58

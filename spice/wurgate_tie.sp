@@ -11,8 +11,11 @@
 XRH   S    G    GND  sky130_fd_pr__res_high_po W=0.35 L=1500  $ 1.5 Mohm, 2.5 uA at VSG 3.7 V
 
 * pull-up
-* W 100 lifts 15 pF to S in 20 ns at VSG 1.8 V, ss -20 C and 2.0 V
-XMPU  G    P    S    S    sky130_fd_pr__pfet_g5v0d10v5 W=100 L=0.5 ad=29 as=29 pd=200.58 ps=200.58
+* W 60 lifts the gate and its compensation capacitor within the pulse at
+* VSG 1.8 V, ss -20 C and 2.0 V. Wider, with the gate clamp at three diodes,
+* it drew 15 mA from S at 4.2 V and the drop across the closing switch pulled
+* the S n-well 0.33 V below GND.
+XMPU  G    P    S    S    sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * pull-up gate coupling and hold
 * 1.15 pF against about 0.2 pF on P couples 0.8 to 0.9 of the K step. The
@@ -21,12 +24,12 @@ XCC   P    K    sky130_fd_pr__cap_mim_m3_1 W=24 L=24
 XRP   S    P    GND  sky130_fd_pr__res_high_po W=0.35 L=1000
 
 * pull-up gate clamp
-* Three diodes stay off for the pulse at 2.0 V and hold VSG at 4.5 V for a
-* 90 V/us S edge with ON low (ss -20 C). The drain junctions of MD3 and ML
-* are the only clamp above S, so P can sit 0.5 to 1 V over S for a short time.
+* Two diodes stay off for the pulse at 2.0 V, cap the pull-up's drive at 4.2 V
+* and hold VSG under 4 V for a 90 V/us S edge with ON low. The drain junctions
+* of MD2 and ML are the only clamp above S, so P can sit 0.5 to 1 V over S for
+* a short time.
 XMD1  D1   D1   S    S    sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMD2  D2   D2   D1   S    sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMD3  P    P    D2   S    sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMD2  P    P    D1   S    sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * pull-up lock
 * While ON is high the lock ties P to S, so an S edge of any rate cannot turn
