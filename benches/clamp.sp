@@ -22,7 +22,7 @@ XDUT    in out ctrl en clk vcc 0 wurgate
 
 .control
 set num_threads=1
-tran 1n 9.5u
+tran 0.4n 9.5u
 write clamp.raw
 
 let vsg = v(xdut.s) - v(xdut.g)

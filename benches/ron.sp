@@ -20,11 +20,11 @@ Vlow    low     0   pwl(0 0.1  3.0u 0.1  3.05u 1  3.5u 1  3.55u 2  4.0u 2  4.05u
 +                        10.5u 4  10.55u 5  11.0u 5  11.05u 6  11.5u 6  11.55u 7  12.0u 7  12.05u 8  12.5u 8  12.55u 8.7  13.0u 8.7)
 
 * forward: OUT held at the level, 30 mA pushed into IN; reverse: the other way round
-Vdir    dir     0   pwl(0 0 7.7u 0 7.71u 1)
-Sout    out     low dir 0 hold_out
-Sin     in      low dir 0 hold_in
-.model  hold_out sw vt=0.5 vh=0.01 ron=1m roff=1e12
-.model  hold_in  sw vt=0.5 vh=0.01 ron=1e12 roff=1m
+Vfwd    fwd     0   pwl(0 1 7.7u 1 7.71u 0)
+Vrev    rev     0   pwl(0 0 7.7u 0 7.71u 1)
+Sout    out     low fwd 0 hold
+Sin     in      low rev 0 hold
+.model  hold sw vt=0.5 vh=0.01 ron=1m roff=1e12
 Iin     0       in  pwl(0 0 2.3u 0 2.5u 30m 7.5u 30m 7.6u 0)
 Iout    0       out pwl(0 0 7.8u 0 8.0u 30m 13.0u 30m)
 

@@ -30,7 +30,7 @@ XDUT    in out ctrl en clk vcc 0 wurgate
 
 .control
 set num_threads=1
-tran 1n 20u
+tran 0.2n 20u
 write stress.raw
 .endc
 .end

@@ -125,8 +125,25 @@ XN43   on_b                  ON                GND                   GND  sky130
 XP43   on_b                  ON                VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=4   L=0.5 ad=1.16 as=1.16 pd=8.58   ps=8.58
 XN44   neg_hold_drive        neg_gate_drive    GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
 XN45   neg_hold_drive        on_b              GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+XN46   neg_hold_drive        transfer          GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
 XP44   neg_hold_drive        on_b              neg_hold_stack        VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8   L=0.5 ad=2.32 as=2.32 pd=16.58  ps=16.58
-XP45   neg_hold_stack        neg_gate_drive    VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8   L=0.5 ad=2.32 as=2.32 pd=16.58  ps=16.58
+XP46   neg_hold_stack        transfer          neg_hold_stack2       VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8   L=0.5 ad=2.32 as=2.32 pd=16.58  ps=16.58
+XP45   neg_hold_stack2       neg_gate_drive    VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8   L=0.5 ad=2.32 as=2.32 pd=16.58  ps=16.58
+
+* ----------------------------------------------------------------------------
+* Stack node ballast
+* ----------------------------------------------------------------------------
+
+* Every two-high stack node that can float is tied to its own rail by 60 fF.
+* The gate kick on a floating node then stays well under a junction drop.
+XCS1 charge_stack          VCC sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+XCS2 transfer_stack        VCC sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+XCS3 charge_bottom_stack   VCC sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+XCS4 transfer_bottom_stack VCC sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+XCS5 neg_hold_stack        VCC sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+XCS8 neg_hold_stack2       VCC sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+XCS6 charge_top_stack      GND sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+XCS7 transfer_top_stack    GND sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
 
 * ----------------------------------------------------------------------------
 * Flying capacitor and switches

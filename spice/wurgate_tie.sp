@@ -12,24 +12,26 @@ XRH   S    G    GND  sky130_fd_pr__res_high_po W=0.35 L=1500  $ 1.5 Mohm, 2.5 uA
 
 * pull-up
 * W 60 lifts the gate and its compensation capacitor within the pulse at
-* VSG 1.8 V, ss -20 C and 2.0 V. Wider, with the gate clamp at three diodes,
-* it drew 15 mA from S at 4.2 V and the drop across the closing switch pulled
-* the S n-well 0.33 V below GND.
+* VSG 1.8 V, ss -20 C and 2.0 V. At W 100 it drew 15 mA from S at 4.2 V and
+* the drop across the closing switch pulled the S n-well 0.33 V below GND.
 XMPU  G    P    S    S    sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * pull-up gate coupling and hold
-* 1.15 pF against about 0.2 pF on P couples 0.8 to 0.9 of the K step. The
-* 1 Mohm hold gives 1.4 us, so P loses under 15% over the pulse.
+* 1.15 pF against about 0.2 pF on P couples 0.8 to 0.9 of the K step. The hold
+* is 4 Mohm because its current comes out of S: at 1 Mohm the 3.4 uA it drew
+* during the pulse pulled an open switch at VIN 0.1 V 0.3 V below GND.
 XCC   P    K    sky130_fd_pr__cap_mim_m3_1 W=24 L=24
-XRP   S    P    GND  sky130_fd_pr__res_high_po W=0.35 L=1000
+XRP   S    P    GND  sky130_fd_pr__res_high_po W=0.35 L=4000
 
 * pull-up gate clamp
-* Two diodes stay off for the pulse at 2.0 V, cap the pull-up's drive at 4.2 V
-* and hold VSG under 4 V for a 90 V/us S edge with ON low. The drain junctions
-* of MD2 and ML are the only clamp above S, so P can sit 0.5 to 1 V over S for
-* a short time.
+* Three diodes stay off for the pulse at every supply, so the kick never
+* draws current from S, and hold VSG at 4.5 V for a 90 V/us S edge with ON low
+* (ss -20 C). With two, the clamp ate the kick at 4.2 V and its current pulled
+* the open switch's S 0.3 V below GND. The drain junctions of MD3 and ML are
+* the only clamp above S, so P can sit 0.5 to 1 V over S for a short time.
 XMD1  D1   D1   S    S    sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMD2  P    P    D1   S    sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMD2  D2   D2   D1   S    sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMD3  P    P    D2   S    sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * pull-up lock
 * While ON is high the lock ties P to S, so an S edge of any rate cannot turn
@@ -39,6 +41,9 @@ XMD2  P    P    D1   S    sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.
 * releases the lock in about 30 ns, well before the one-shot fires.
 XML   P    Q    S    S    sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 0.1 mA at VDS 0.3 V, S 1.5 V
 XRQ   S    Q    GND  sky130_fd_pr__res_high_po W=0.35 L=250
+* 150 fF holds Q to S when the one-shot kicks P through the lock's overlap;
+* without it Q fell 0.43 V below GND at a turn-off at 0.1 V
+XCQ   Q    S    sky130_fd_pr__cap_mim_m3_1 W=8.6 L=8.6
 XMQ1  Q1   Q1   S    S    sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQ2  Q    Q    Q1   S    sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -83,6 +88,9 @@ XMP5  E    EB   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58
 XMN6  N3   DB   N6A  GND  sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMN7  N6A  E    N6B  GND  sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMN8  N6B  ONB  GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* stack nodes held by 30 fF, because ON rising kicked N6B 0.38 V below GND
+XCN6A N6A  GND  sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCN6B N6B  GND  sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XMP6  N3   DB   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP7  N3   E    VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP8  N3   ONB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

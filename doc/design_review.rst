@@ -1,0 +1,128 @@
+..
+   --------------------------------------------------------------------------
+   design_review.rst  findings of the plan review and their cover
+   --------------------------------------------------------------------------
+
+=======================
+wurgate design review
+=======================
+
+1. Findings of the first review
+===============================
+
+The plan was reviewed before any circuit was drawn. Each finding below keeps
+its number from that review. The table gives the failing case in short, its
+severity, what the design does about it and the bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - R1
+     - Pump stalls near -(VCC - 0.7 V) at 2.0 V when its negative-side
+       switches need the shifters
+     - critical
+     - Bottom-plate switches are driven capacitively from the clock phases
+       and clamped to GND and VNEG, VNEG is parked by poly resistors, and
+       the shifter's Z load is a resistor so it still switches at
+       |VNEG| = 1.0 V
+     - ``pulse`` and ``stress`` start from VNEG = 0, rows ``wake`` and
+       ``function`` at ss_cold, 2.0 V
+   * - R2
+     - Clamp loop dead at 2.0 V through a GND-gated cascode into VNEG
+     - critical
+     - Stack current is copied into a GND-referenced NMOS diode, mirrored
+       into a VCC PMOS and from there into the VNEG mirror that sinks from PD
+     - rows ``vgs`` and ``startup`` at ss_cold, 2.0 V
+   * - R3
+     - Pull-down current and gate slew grow 5 to 10 times from 2.0 V to 4.2 V
+     - critical
+     - PD is fed through 200 kohm and limited by two NMOS diodes above VNEG,
+       so the pull-down stays within about 0.2 to 0.7 mA peak over supply
+     - rows ``vgs`` at 4.2 V, ``vgs_mismatch`` and ``stability``
+   * - R4
+     - GIDL of a 10 mm switch leaks 5 to 10 uA
+     - critical
+     - MA and MB are 4 mm each. The budget gives 8.7 ohm at ss_hot and
+       3.9 uA of leakage, mostly gate-edge drain junction at 8.6 V, so
+       the ``leak`` row is out of reach at any width that meets ``ron``
+     - rows ``ron`` and ``leak``, ``make budget``
+   * - R5
+     - Driver cascode above 10.5 V, drain junction near breakdown
+     - critical
+     - Cascode W 100 in its own p-well tied to its source, VGS under 1.2 V,
+       with a 1 Mohm keeper so its source and p-well stay near GND while the
+       switch is open
+     - rows ``vds`` and ``junction`` on ``stress``
+   * - R6
+     - Clamp window too narrow
+     - major
+     - Three 400/0.6 PMOS diodes with bodies at S: 3.3 V at tt, about 3.8 V at
+       ss_cold and 2.8 V at ff_hot
+     - ``clamp.vclamp`` at every corner, mismatch rows
+   * - R7
+     - Tie cannot open at low VIN
+     - major
+     - Pull-up gate coupled from a one-shot through 1.15 pF, held at S by
+       1 Mohm and clamped by two PMOS diodes
+     - row ``turn_off`` on ``pulse`` at 0.1, 1.0 and 9 V
+   * - R8
+     - Turn-off order forward-biases p-well junctions or fights the pull-down
+     - major
+     - Shifter releases within 46 ns, the one-shot fires 80 to 190 ns after
+       ON falls, and VNEG decays over about 110 us through its park resistors
+     - project rows ``pwell_forward`` and ``junction``
+   * - R9
+     - S n-well dips below GND at a close at low VIN
+     - major
+     - Junction areas on every device. The pull-up is sized so its current
+       through the closing switch does not pull S below -0.3 V at turn-off;
+       no S capacitor was needed
+     - project row ``nwell`` with a close at 0.1 V after idle
+   * - R10
+     - Pump droop, ripple and reservoir size
+     - minor
+     - 120 pF reservoir, 200 pF flying capacitor
+     - row ``wake`` at ss_cold, 2.0 V
+   * - R11
+     - CI time and where planted faults may aim
+     - note
+     - Per-run limits kept, faults aimed at short benches
+     - CI time printed by ``.ci/run``
+
+2. Findings of the second review
+================================
+
+Two further cases were found by reading the plan after the first review.
+Both held for the plan and are part of the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - S1
+     - Near VIN = 1 V the copy path has no headroom, so only the stack stands
+       against the pull-down and VSG could pass 5.0 V unseen
+     - major
+     - The stack is sized to carry the whole pull-down current under 4.5 V at
+       ss_cold without the copy path (4.3 V at 0.4 mA)
+     - ``clamp`` steps closed VIN through 2.0, 1.5, 1.0 and 0.5 V, with
+       mismatch; ``stress`` sweeps the same; project row ``clamp_vgs``
+   * - S2
+     - A fast rising generator edge with CTRL high lags the pull-up gate and
+       opens the switch
+     - major
+     - An ON-gated lock ties the pull-up gate to S while ON is high; the
+       pull-up gate is clamped both ways
+     - ``pulse`` segment D and ``stress`` step IN 0.1 to 9 V in 100 ns while
+       closed; project row ``edge_conduction``
