@@ -34,6 +34,7 @@ XDUT    in out ctrl en clk vcc 0 wurgate
 set num_threads=1
 save v(in) v(out) v(ctrl) i(Vcc)
 tran 1n 20.5u
+write pulse.raw v(in) v(out) v(ctrl) i(Vcc)
 
 * switch error, (VIN - VOUT)/VIN
 let err = 100*(v(in) - v(out))/(v(in) + 1e-3)

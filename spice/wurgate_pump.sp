@@ -53,11 +53,15 @@ XN14   charge_bottom_b       charge            GND                   GND  sky130
 XN15   charge_bottom_b       charge_late       GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
 XP14   charge_bottom_b       charge_late       charge_bottom_stack   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8   L=0.5 ad=2.32 as=2.32 pd=16.58  ps=16.58
 XP15   charge_bottom_stack   charge            VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8   L=0.5 ad=2.32 as=2.32 pd=16.58  ps=16.58
-XN16   charge_bottom         charge_bottom_b   GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=4   L=0.5 ad=1.16 as=1.16 pd=8.58   ps=8.58
+* XN16 holds charge_bottom low against the neg_assist kick through XCXC
+XN16   charge_bottom         charge_bottom_b   GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=8   L=0.5 ad=2.32 as=2.32 pd=16.58  ps=16.58
 XP16   charge_bottom         charge_bottom_b   VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8   L=0.5 ad=2.32 as=2.32 pd=16.58  ps=16.58
-* drives the 3.5 pF coupling capacitor of gnd_gate in about 1 ns
+* gnd_gate drive, 3.5 pF coupling capacitor
+* XN17 turns XBOTG on in about 1 ns. XP17 is kept narrow so that XBOTG turns
+* off slowly and its channel charge drains to GND, not into the floating bottom
+* plate, which otherwise rises 0.3 V above GND at 4.2 V.
 XN17   gnd_gate_drive        charge_bottom     GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=12  L=0.5 ad=3.48 as=3.48 pd=24.58  ps=24.58
-XP17   gnd_gate_drive        charge_bottom     VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=24  L=0.5 ad=6.96 as=6.96 pd=48.58  ps=48.58
+XP17   gnd_gate_drive        charge_bottom     VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=6   L=0.5 ad=1.74 as=1.74 pd=12.58  ps=12.58
 
 * top window, charge AND charge_late
 XN18   charge_top_b          charge_late       charge_top_stack      GND  sky130_fd_pr__nfet_g5v0d10v5 W=4   L=0.5 ad=1.16 as=1.16 pd=8.58   ps=8.58
@@ -70,13 +74,15 @@ XP20   charge_top            charge_top_b      VCC                   VCC  sky130
 XN21   top_high_gate         charge_top        GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=8   L=0.5 ad=2.32 as=2.32 pd=16.58  ps=16.58
 XP21   top_high_gate         charge_top        VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=16  L=0.5 ad=4.64 as=4.64 pd=32.58  ps=32.58
 
-* busy flag, taken from the bottom drive, minimum inverters
+* busy flag, taken from the bottom drive
+* The last inverter drives the W 8 stack gates and is sized against their
+* Miller kick, which pushes a minimum inverter output below GND.
 XN22   charge_done_1         gnd_gate_drive    GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=1   L=0.5 ad=0.29 as=0.29 pd=2.58   ps=2.58
 XP22   charge_done_1         gnd_gate_drive    VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
 XN23   charge_done_2         charge_done_1     GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=1   L=0.5 ad=0.29 as=0.29 pd=2.58   ps=2.58
 XP23   charge_done_2         charge_done_1     VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
-XN24   charge_busy           charge_done_2     GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=1   L=0.5 ad=0.29 as=0.29 pd=2.58   ps=2.58
-XP24   charge_busy           charge_done_2     VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+XN24   charge_busy           charge_done_2     GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=4   L=0.5 ad=1.16 as=1.16 pd=8.58   ps=8.58
+XP24   charge_busy           charge_done_2     VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8   L=0.5 ad=2.32 as=2.32 pd=16.58  ps=16.58
 
 * ----------------------------------------------------------------------------
 * Transfer phase (top to GND, bottom to VNEG)
@@ -112,11 +118,11 @@ XP39   transfer_top_b        transfer_late     VCC                   VCC  sky130
 XN40   top_low_gate          transfer_top_b    GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=4   L=0.5 ad=1.16 as=1.16 pd=8.58   ps=8.58
 XP40   top_low_gate          transfer_top_b    VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8   L=0.5 ad=2.32 as=2.32 pd=16.58  ps=16.58
 
-* busy flag
+* busy flag, last inverter sized as for charge_busy
 XN41   transfer_done         neg_gate_drive    GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=1   L=0.5 ad=0.29 as=0.29 pd=2.58   ps=2.58
 XP41   transfer_done         neg_gate_drive    VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
-XN42   transfer_busy         transfer_done     GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=1   L=0.5 ad=0.29 as=0.29 pd=2.58   ps=2.58
-XP42   transfer_busy         transfer_done     VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+XN42   transfer_busy         transfer_done     GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=4   L=0.5 ad=1.16 as=1.16 pd=8.58   ps=8.58
+XP42   transfer_busy         transfer_done     VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8   L=0.5 ad=2.32 as=2.32 pd=16.58  ps=16.58
 
 * neg_hold drive, high while ON is high outside the transfer window
 * It rests low with ON low, so neg_hold starts at its off level and the first
@@ -186,9 +192,11 @@ XGNDB  gnd_hold              gnd_gate          GND                   GND  sky130
 XCXA neg_gate_drive neg_gate   sky130_fd_pr__cap_mim_m3_1 W=35  L=35
 XCXB neg_hold_drive neg_hold   sky130_fd_pr__cap_mim_m3_1 W=12  L=12
 * clamps carry only the coupled charge, W 4
+* XNEGC is wider because the bottom plate falls by VCC when XBOTN turns on and
+* kicks neg_assist down through the gate of XASTG before the clamp is fully on.
 XNEGA  neg_gate              neg_hold          VNEG                  VNEG sky130_fd_pr__nfet_g5v0d10v5 W=4   L=0.5 ad=1.16 as=1.16 pd=8.58   ps=8.58
 XNEGB  neg_hold              neg_gate          VNEG                  VNEG sky130_fd_pr__nfet_g5v0d10v5 W=4   L=0.5 ad=1.16 as=1.16 pd=8.58   ps=8.58
-XNEGC  neg_assist            neg_gate          VNEG                  VNEG sky130_fd_pr__nfet_g5v0d10v5 W=4   L=0.5 ad=1.16 as=1.16 pd=8.58   ps=8.58
+XNEGC  neg_assist            neg_gate          VNEG                  VNEG sky130_fd_pr__nfet_g5v0d10v5 W=12  L=0.5 ad=3.48 as=3.48 pd=24.58  ps=24.58
 
 * neg_gate limit, one threshold above GND, W 10 for the 2 mA clip current
 * VNEG falls by up to 2.6 V within one transfer during start-up. Without this
