@@ -17,11 +17,11 @@ XRH   S    G    GND  sky130_fd_pr__res_high_po W=0.35 L=1500  $ 1.5 Mohm, 2.5 uA
 XMPU  G    P    S    S    sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * pull-up gate coupling and hold
-* 1.15 pF against about 0.2 pF on P couples 0.8 to 0.9 of the K step. The hold
-* is 4 Mohm because its current comes out of S: at 1 Mohm the 3.4 uA it drew
-* during the pulse pulled an open switch at VIN 0.1 V 0.3 V below GND.
+* 1.15 pF against about 0.2 pF on P couples 0.8 to 0.9 of the K step. The
+* 1 Mohm hold gives 1.4 us, so P loses under 15% over the pulse, and brings P
+* back to S within a microsecond after a falling S edge leaves it 0.5 V above.
 XCC   P    K    sky130_fd_pr__cap_mim_m3_1 W=24 L=24
-XRP   S    P    GND  sky130_fd_pr__res_high_po W=0.35 L=4000
+XRP   S    P    GND  sky130_fd_pr__res_high_po W=0.35 L=1000
 
 * pull-up gate clamp
 * Three diodes stay off for the pulse at every supply, so the kick never
