@@ -28,7 +28,8 @@ severity, what the design does about it and the bench or run that covers it.
        switches need the shifters
      - critical
      - Bottom-plate switches are driven capacitively from the clock phases
-       and clamped to GND and VNEG, VNEG is parked by poly resistors, and
+       and held at GND and VNEG by cross-coupled pairs, VNEG is parked by
+       poly resistors, and
        the shifter's Z load is a resistor so it still switches at
        |VNEG| = 1.0 V
      - ``pulse`` and ``stress`` start from VNEG = 0, rows ``wake`` and
@@ -75,15 +76,19 @@ severity, what the design does about it and the bench or run that covers it.
      - Turn-off order forward-biases p-well junctions or fights the pull-down
      - major
      - Shifter releases within 46 ns, the one-shot fires 80 to 190 ns after
-       ON falls, and VNEG decays over about 110 us through its park resistors
+       ON falls, and VNEG decays over about 110 us through its park resistors.
+       ``pwell_forward`` is still open: a fast falling generator edge at
+       2.0 V and the pump's first transfers at 4.2 V forward bias two
+       junctions
      - project rows ``pwell_forward`` and ``junction``
    * - R9
      - S n-well dips below GND at a close at low VIN
      - major
-     - Junction areas on every device. The pull-up is sized so its current
-       through the closing switch does not pull S below -0.3 V at turn-off;
-       no S capacitor was needed
-     - project row ``nwell`` with a close at 0.1 V after idle
+     - Junction areas on every device. A close at 0.1 V after idle keeps S
+       above -0.28 V with no S capacitor. A turn-off at 0.1 V and 4.2 V still
+       takes S to -0.36 V at ss_cold, because the tie draws charge from S
+       after the switch has opened, so the row is open
+     - project row ``nwell`` with a close and a turn-off at 0.1 V
    * - R10
      - Pump droop, ripple and reservoir size
      - minor

@@ -3,8 +3,8 @@
 wurgate is a self-protected stimulation switch macro for an implantable
 neurostimulator on SKY130. It connects a pulse generator (IN) to an electrode
 (OUT) at 0.1 to 9 V and up to 30 mA, runs from a 2.0 to 4.2 V battery (VCC)
-over -20 to 85 C, draws about a nanoampere while idle and is fully on within
-about 0.6 us of CTRL.
+over -20 to 85 C, draws about 11 nA while idle at 85 C and is fully on within
+0.9 us of CTRL.
 
 The switch is two 4 mm `pfet_g5v0d10v5` devices in series with their sources
 and n-wells joined at S, so no body diode conducts while it is open. When CTRL
@@ -62,7 +62,66 @@ The ports of each block are given below.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives the worst figure of each row of the specification over
+the corners tt (3.0 V, 27 C), ss_cold (2.0 V, -20 C), ss_hot (2.0 V, 85 C) and
+ff_hot (4.2 V, 85 C), with supply-dependent rows at 2.0 V and 4.2 V at every
+corner. Every figure is from the transistor schematic, made by
+`signoff run signoff/wurgate.toml`; the last column gives the command that
+makes that row's figure alone.
+
+| Row | Limit | Worst | Where | Status | Command |
+|---|---|---|---|---|---|
+| Pulse error into 1 kohm, 0.1 and 9 V, tt | 2 % | 0.43 % | tt | met | `signoff sim signoff/wurgate.toml pulse --corner tt` |
+| Pulse error into 1 kohm, 0.1 and 9 V | 2 % | 0.94 % | ff_hot, 4.2 V | met | `signoff sim signoff/wurgate.toml pulse --corner ff_hot` |
+| On-resistance at 30 mA, VCC 2.0 V | 10 ohm | 7.30 ohm | ss_hot | met | `signoff sim signoff/wurgate.toml ron --corner ss_hot` |
+| VGS, every 5 V device | 5.0 V | 4.78 V | ss_cold, 4.2 V | met | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| VGD, every 5 V device | 10.5 V | 9.14 V | ss_hot, 4.2 V | met | `signoff sim signoff/wurgate.toml stress --corner ss_hot` |
+| VDS, every 5 V device | 10.5 V | 9.15 V | ss_cold, 4.2 V | met | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| VGS, VGD, VDS with mismatch (20 samples each) | 5.0, 10.5, 10.5 V | 4.79, 8.71, 9.06 V | ss_cold, 4.2 V | met | `signoff sim signoff/wurgate.toml clamp --corner ss_cold --samples 20` |
+| Wake-up at VIN 0.1 V | 2 us | 0.83 us | ss_hot, 2.0 V | met | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
+| Turn-off to 10 uA | 1 us | 0.33 us | ss_cold, 2.0 V | met | `signoff sim signoff/wurgate.toml pulse --corner ss_cold` |
+| Open-switch leakage, 9 V across | 2 uA | 4.75 uA | ff_hot | missed, out of reach | `signoff sim signoff/wurgate.toml leak --corner ff_hot` |
+| Idle VCC current | 100 nA | 10.9 nA | ff_hot | met | `signoff sim signoff/wurgate.toml idle --corner ff_hot` |
+| Active VCC current, 3.0 V | 0.6 mA | 0.21 mA | tt | met | `signoff sim signoff/wurgate.toml pulse --corner tt` |
+| Clamp settling after power-up, VIN 9 V | 2 us | 1.23 us | ss_hot, 2.0 V | met | `signoff sim signoff/wurgate.toml clamp --corner ss_hot` |
+| Clamp loop phase margin | 45 deg | 52.7 deg | ss_cold, 4.2 V | met | `signoff sim signoff/wurgate.toml loop --corner ss_cold` |
+| Model against transistors | 10 % | not built | | open | third release |
+| On-resistance, tt, 2.0 V (stretch) | 5 ohm | 6.00 ohm | tt | missed | `signoff sim signoff/wurgate.toml ron --corner tt` |
+| Wake-up (stretch) | 0.5 us | 0.83 us | ss_hot, 2.0 V | missed | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
+
+The project adds the rows below for the wells, the junctions and the two cases
+of the second design review.
+
+| Row | Limit | Worst | Where | Status | Command |
+|---|---|---|---|---|---|
+| Lowest n-well voltage | -0.3 V | -0.36 V | ss_cold, 4.2 V | missed | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| n+ forward bias to its p-well | 0.3 V | 0.92 V | ss_cold, 2.0 V | missed | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| Reverse bias of any junction | 10.5 V | 9.15 V | ss_cold, 4.2 V | met | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| Switch error through a 100 ns 0.1 to 9 V step, closed | 2 % | 1.24 % | ss_cold, 2.0 V | met | `signoff sim signoff/wurgate.toml pulse --corner ss_cold` |
+| VGS at start-up and closed VIN 0.5 to 2 V | 5.0 V | 4.77 V | ss_cold, 4.2 V | met | `signoff sim signoff/wurgate.toml clamp --corner ss_cold` |
+
+The two figures that set the switch width, on-resistance at ss_hot and
+leakage at ff_hot, are 7.30 ohm and 4.75 uA at 4 mm per device. The
+on-resistance budget (`make budget`) gives 8.7 ohm at ss, 85 C and VSG 1.95 V:
+6.5 ohm of channel, 0.6 ohm of drain extension, 0.8 ohm of wiring and 0.8 ohm
+from 27 C to 85 C. It puts the leakage at 3.9 uA at 8.5 V, of which 3.65 uA is
+drain junction leakage that grows with width alone, so no width meets both rows
+with this device (`doc/failures.md`, section 10).
+
+The clamp settles at 3.3 V at tt, 3.8 to 3.9 V at ss_cold and 2.7 to 3.0 V at
+ff_hot with VIN at 9 V (`signoff sim signoff/wurgate.toml clamp --corner CORNER`,
+figure `vclamp`). With the copy path out of headroom near VIN 1 V the stack alone
+holds VSG at 4.39 V at ss_cold, 4.2 V.
+
+Figure 1 shows the on-resistance over the terminal level at 2.0 V and figure 2
+the pulses at tt. Both are drawn by `make plots` from the run above.
+
+![On-resistance at 2.0 V](doc/ron_vcc2.png)
+
+![Pulses at tt](doc/pulse_tt.png)
+
+The open rows, with their reasons, are listed in `signoff/pending`. The macro
+is not signed off while any of them stands.
 
 ## 3. Use
 

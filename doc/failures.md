@@ -47,13 +47,23 @@ is back on GND, the cascode is W 8 and 50 fF holds the node.
 
 ## 6. S pulled below GND at turn-off
 
-At a turn-off at VIN 0.1 V the S n-well went to -0.33 V at tt, 4.2 V. Two
-causes were found. The W 100 pull-up drew 15 mA from S through the closing
-switch and the generator, and during the pulse the pull-up gate's 1 Mohm hold
-drew 3.4 uA from S once the switch was open, which an open S can only take
-through the IN junction. The pull-up is now W 60 and the hold 4 Mohm; S stays
-at -0.26 V at tt, 4.2 V. A two-diode gate clamp was also tried; it ate the
-kick at 4.2 V and its current pulled S to -0.30 V, so three diodes remain.
+At a turn-off at VIN 0.1 V the S n-well went to -0.33 V at tt, 4.2 V. The
+W 100 pull-up drew 15 mA from S through the closing switch and the
+generator's source resistance, and during the rest of the one-shot the pull-up
+gate's hold resistor and clamp draw a few microamperes from S, which an open
+S can only take through the IN junction. The pull-up is now W 60. The figure
+is still -0.36 V at ss_cold, 4.2 V and -0.30 V at tt, 4.2 V, so the row stays
+open. These were tried and dropped:
+
+| Change | S at ss_cold, 4.2 V | Why dropped |
+|---|---|---|
+| gate clamp of two diodes | -0.30 V at tt | the clamp ate the kick and drew its charge from S |
+| hold 4 Mohm | -0.30 V | after a falling S edge P sat 0.5 V above S for microseconds, and the next turn-off at ss_cold, 2.0 V failed |
+| 600 ohm in the pull-up's source | not run | turn-off failed at 1.0 V and 9 V at ss_cold, 2.0 V |
+| hold 4 Mohm and a G-gated hold | -0.32 V | at low S the rising-edge immunity needs the 1 Mohm hold: the 100 ns step then gave a 10.9 % switch error |
+
+A pull-up drive held near 2 V at any supply, as the pull-down's is, is the
+next step.
 
 ## 7. Pull-up too weak at ss_cold
 
@@ -73,9 +83,14 @@ kohm poly load replaced it. At |VNEG| = 1.0 V, ss_cold, Y now swings from
 Stack nodes in the pump's logic floated and were kicked up to 0.55 V below
 GND and 1.9 V below VCC (XP7 at VGS 6.3 V, tt, 4.2 V). Part of that was the
 1 ns step of the benches, which is longer than the pump's gate delays; the
-stress and clamp benches now step at 0.2 ns. Each floating stack node also
-got 60 fF to its rail, and the negative-side hold gate now falls before the
-transfer gate rises.
+stress and clamp benches now step at 0.2 ns and 0.4 ns. Each floating stack
+node got 60 fF to its rail, the negative-side hold gate now falls before the
+transfer gate rises, the assist switch was widened so the falling bottom plate
+no longer kicks its gate below VNEG, and the busy-flag inverters were
+widened. The bottom plate still goes 0.33 to 0.35 V below VNEG on the first
+transfers at 4.2 V. A soft start of the top-low switch brought it to 0.24 V on
+the pump's own testbench but raised the ripple at ff_hot, 4.2 V to 115 mV, so
+it was not kept.
 
 ## 10. Open-switch leakage out of reach
 
