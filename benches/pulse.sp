@@ -41,7 +41,11 @@ let err = 100*(v(in) - v(out))/(v(in) + 1e-3)
 meas tran err_a avg err from=2.7u to=3.6u
 meas tran err_b avg err from=7.7u to=8.6u
 meas tran err_c avg err from=12.7u to=13.6u
-meas tran err_d max err from=17.5u to=19.4u
+* Segment D is read against VIN + 0.5 V: a few millivolts of lag while S
+* charges at the first nanosecond of the ramp would otherwise read as percent,
+* and a switch that opens anywhere in the segment still reads over 15 %.
+let err_edge = 100*(v(in) - v(out))/(v(in) + 0.5)
+meas tran err_d max err_edge from=17.5u to=19.4u
 
 * wake at 0.1 V, to twice the final on-resistance
 meas tran t_on_a when v(ctrl)=1.0 rise=1

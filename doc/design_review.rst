@@ -84,10 +84,10 @@ severity, what the design does about it and the bench or run that covers it.
    * - R9
      - S n-well dips below GND at a close at low VIN
      - major
-     - Junction areas on every device. A close at 0.1 V after idle keeps S
-       above -0.28 V with no S capacitor. A turn-off at 0.1 V and 4.2 V still
-       takes S to -0.36 V at ss_cold, because the tie draws charge from S
-       after the switch has opened, so the row is open
+     - Junction areas on every device, and 10 pF from S to GND in the tie. A
+       turn-off at 0.1 V also drew S down, through the pull-up's tail; the
+       pull-up's kick is now held near 2.7 V at 4.2 V and S stays above
+       -0.1 V
      - project row ``nwell`` with a close and a turn-off at 0.1 V
    * - R10
      - Pump droop, ripple and reservoir size

@@ -7,6 +7,12 @@
 * S domain
 * ----------------------------------------------------------------------------
 
+* S reservoir
+* 10 pF carries the gate charge that the pull-up still moves after the switch
+* has opened, which an open S at VIN 0.1 V can otherwise take only through the
+* IN junction; without it S went 0.31 V below GND at ss -20 C and 4.2 V.
+XCS   S    GND  sky130_fd_pr__cap_mim_m3_1 W=70 L=70
+
 * hold resistor
 XRH   S    G    GND  sky130_fd_pr__res_high_po W=0.35 L=1500  $ 1.5 Mohm, 2.5 uA at VSG 3.7 V
 
@@ -100,7 +106,13 @@ XMP8  N3   ONB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58
 * rising edge is kept slower than its fall to limit the kick of P above S.
 XMN9  KB   N3   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP9  KB   N3   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMN10 K    KB   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ fall in 5 ns at 2.0 V
+* The kick is held near 2.5 V at any supply, as the pull-down's drive is: a
+* long pull-down fights two PMOS diodes from VCC, which only conduct above
+* about 3 V. Kicked by the whole 4.2 V, the pull-up drew enough charge from S
+* to take an open switch 0.36 V below GND.
+XMN10 K    KB   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=4  L=2   ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 60 uA at 2.0 V, 0.5 mA at 4.2 V
 XMP10 K    KB   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ 0.1 mA at 0.25 V drop
+XMKF1 KF   KF   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=100 L=0.5 ad=29 as=29 pd=200.58 ps=200.58
+XMKF2 K    K    KF   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=100 L=0.5 ad=29 as=29 pd=200.58 ps=200.58
 
 .ends wurgate_tie

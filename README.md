@@ -57,7 +57,7 @@ The ports of each block are given below.
 | `wurgate_clamp` | S G PD VCC GND VNEG | stack, cascoded 1:10 copy, GND diode, VCC and VNEG mirrors, 29 pF compensation |
 | `wurgate_driver` | G PD DRV VNEG GND VCC | W 100 cascode in its own p-well, W 5 pull-down, 200 kohm PD bias, two-diode limit |
 | `wurgate_shifter` | A Y YB VCC GND VNEG | current injected from VCC into a VNEG-domain mirror, resistor load, buffers |
-| `wurgate_tie` | S G ON VCC GND | 1.5 Mohm hold, W 60 pull-up, 1.15 pF coupling, three-diode gate clamp, lock, one-shot |
+| `wurgate_tie` | S G ON VCC GND | 1.5 Mohm hold, W 60 pull-up, 1.15 pF coupling with the kick held near 2.7 V, three-diode gate clamp, ON-gated lock, one-shot, 10 pF S reservoir |
 | `wurgate_pump` | CLK ON VCC GND VNEG | clock gate, two-phase drive, 200 pF flying capacitor, 120 pF reservoir, park resistors |
 
 ## 2. Results
