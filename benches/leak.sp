@@ -10,10 +10,12 @@ Ren     en_s    en  1k
 Vclk    clk_s   0   pulse(0 {vdd} 0 5n 5n 45n 100n)
 Rclk    clk_s   clk 1k
 
-* OUT rises before IN falls, so S never dips and G stays tied to it
-Vin     in_s    0   pwl(0 9  3.5u 9  4.0u 0  7.0u 0)
+* each direction starts from its own operating point, because G follows S
+* through 1.5 Mohm and 44 pF and would take tens of microseconds to settle
+* after a swap
+Vin     in_s    0   9
 Rin     in_s    in  10
-Vout    out_s   0   pwl(0 0  3.0u 0  3.5u 9  7.0u 9)
+Vout    out_s   0   0
 Rout    out_s   out 10
 
 XDUT    in out ctrl en clk vcc 0 wurgate
@@ -21,10 +23,13 @@ XDUT    in out ctrl en clk vcc 0 wurgate
 .control
 set num_threads=1
 save i(Vin) i(Vout)
-tran 2n 7u
-meas tran leak_fwd avg i(Vout) from=2.0u to=3.0u
-meas tran leak_rev avg i(Vin) from=6.0u to=7.0u
-let leak = leak_fwd
+tran 2n 2u
+meas tran leak_fwd avg i(Vout) from=1.0u to=2.0u
+alter vin dc = 0
+alter vout dc = 9
+tran 2n 2u
+meas tran leak_rev avg i(Vin) from=1.0u to=2.0u
+let leak = tran1.leak_fwd
 if leak_rev > leak
   let leak = leak_rev
 end

@@ -3,7 +3,7 @@
 wurgate is a self-protected stimulation switch macro for an implantable
 neurostimulator on SKY130. It connects a pulse generator (IN) to an electrode
 (OUT) at 0.1 to 9 V and up to 30 mA, runs from a 2.0 to 4.2 V battery (VCC)
-over -20 to 85 C, draws about 11 nA while idle at 85 C and is fully on within
+over -20 to 85 C, draws about 10 nA while idle at 85 C and is fully on within
 0.9 us of CTRL.
 
 The switch is two 4 mm `pfet_g5v0d10v5` devices in series with their sources
@@ -75,13 +75,13 @@ makes that row's figure alone.
 | Pulse error into 1 kohm, 0.1 and 9 V | 2 % | 0.94 % | ff_hot, 4.2 V | met | `signoff sim signoff/wurgate.toml pulse --corner ff_hot` |
 | On-resistance at 30 mA, VCC 2.0 V | 10 ohm | 7.30 ohm | ss_hot | met | `signoff sim signoff/wurgate.toml ron --corner ss_hot` |
 | VGS, every 5 V device | 5.0 V | 4.78 V | ss_cold, 4.2 V | met | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
-| VGD, every 5 V device | 10.5 V | 9.14 V | ss_hot, 4.2 V | met | `signoff sim signoff/wurgate.toml stress --corner ss_hot` |
-| VDS, every 5 V device | 10.5 V | 9.15 V | ss_cold, 4.2 V | met | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
-| VGS, VGD, VDS with mismatch (20 samples each) | 5.0, 10.5, 10.5 V | 4.79, 8.71, 9.06 V | ss_cold, 4.2 V | met | `signoff sim signoff/wurgate.toml clamp --corner ss_cold --samples 20` |
+| VGD, every 5 V device | 10.5 V | 8.81 V | ss_cold, 2.0 V | met | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| VDS, every 5 V device | 10.5 V | 9.18 V | ss_cold, 4.2 V | met | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| VGS, VGD, VDS with mismatch (20 samples each) | 5.0, 10.5, 10.5 V | 4.78, 8.62, 9.10 V | ss_cold and tt, 4.2 V | met | `signoff sim signoff/wurgate.toml clamp --corner ss_cold --samples 20` |
 | Wake-up at VIN 0.1 V | 2 us | 0.83 us | ss_hot, 2.0 V | met | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
-| Turn-off to 10 uA | 1 us | 0.33 us | ss_cold, 2.0 V | met | `signoff sim signoff/wurgate.toml pulse --corner ss_cold` |
+| Turn-off to 10 uA | 1 us | 0.34 us | ss_cold, 2.0 V | met | `signoff sim signoff/wurgate.toml pulse --corner ss_cold` |
 | Open-switch leakage, 9 V across | 2 uA | 4.75 uA | ff_hot | missed, out of reach | `signoff sim signoff/wurgate.toml leak --corner ff_hot` |
-| Idle VCC current | 100 nA | 10.9 nA | ff_hot | met | `signoff sim signoff/wurgate.toml idle --corner ff_hot` |
+| Idle VCC current | 100 nA | 9.8 nA | ff_hot | met | `signoff sim signoff/wurgate.toml idle --corner ff_hot` |
 | Active VCC current, 3.0 V | 0.6 mA | 0.21 mA | tt | met | `signoff sim signoff/wurgate.toml pulse --corner tt` |
 | Clamp settling after power-up, VIN 9 V | 2 us | 1.23 us | ss_hot, 2.0 V | met | `signoff sim signoff/wurgate.toml clamp --corner ss_hot` |
 | Clamp loop phase margin | 45 deg | 52.7 deg | ss_cold, 4.2 V | met | `signoff sim signoff/wurgate.toml loop --corner ss_cold` |
@@ -94,10 +94,10 @@ of the second design review.
 
 | Row | Limit | Worst | Where | Status | Command |
 |---|---|---|---|---|---|
-| Lowest n-well voltage | -0.3 V | -0.36 V | ss_cold, 4.2 V | missed | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| Lowest n-well voltage | -0.3 V | -0.07 V | ss_cold, 4.2 V | met | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
 | n+ forward bias to its p-well | 0.3 V | 0.92 V | ss_cold, 2.0 V | missed | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
-| Reverse bias of any junction | 10.5 V | 9.15 V | ss_cold, 4.2 V | met | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
-| Switch error through a 100 ns 0.1 to 9 V step, closed | 2 % | 1.24 % | ss_cold, 2.0 V | met | `signoff sim signoff/wurgate.toml pulse --corner ss_cold` |
+| Reverse bias of any junction | 10.5 V | 9.18 V | ss_cold, 4.2 V | met | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| Switch error against VIN + 0.5 V through a 100 ns 0.1 to 9 V step, closed | 2 % | 1.16 % | ss_cold, 2.0 V | met | `signoff sim signoff/wurgate.toml pulse --corner ss_cold` |
 | VGS at start-up and closed VIN 0.5 to 2 V | 5.0 V | 4.77 V | ss_cold, 4.2 V | met | `signoff sim signoff/wurgate.toml clamp --corner ss_cold` |
 
 The two figures that set the switch width, on-resistance at ss_hot and
@@ -115,6 +115,11 @@ holds VSG at 4.39 V at ss_cold, 4.2 V.
 
 Figure 1 shows the on-resistance over the terminal level at 2.0 V and figure 2
 the pulses at tt. Both are drawn by `make plots` from the run above.
+
+CI (`bash .ci/run` in a fresh clone with an empty HOME) took 738 s on 8 cores.
+Single runs at ss_cold took 51 s of CPU for `pulse`, 46 s for `ron`, 46 s for
+`clamp` at 4.2 V and 166 s for `stress` (`ngspice -b run.sp` in each run's
+folder under `build/signoff/wurgate/spec`, one at a time).
 
 ![On-resistance at 2.0 V](doc/ron_vcc2.png)
 
