@@ -13,13 +13,13 @@ Vclk    clk_s   0   pulse(0 {vdd} 0 5n 5n 45n 100n)
 Rclk    clk_s   clk 1k
 
 * low terminal level, the same staircase in both directions
-* 0.1 1 2 3 4 5 6 7 8 8.7 V; the high terminal then stays under 9 V
+* 0.1 1 2 3 4 5 6 7 8 8.7 V, so the high terminal stays under 9 V
 Vlow    low     0   pwl(0 0.1  3.0u 0.1  3.05u 1  3.5u 1  3.55u 2  4.0u 2  4.05u 3  4.5u 3  4.55u 4
 +                        5.0u 4  5.05u 5  5.5u 5  5.55u 6  6.0u 6  6.05u 7  6.5u 7  6.55u 8  7.0u 8  7.05u 8.7
 +                        7.5u 8.7  8.0u 0.1  8.5u 0.1  8.55u 1  9.0u 1  9.05u 2  9.5u 2  9.55u 3  10.0u 3  10.05u 4
 +                        10.5u 4  10.55u 5  11.0u 5  11.05u 6  11.5u 6  11.55u 7  12.0u 7  12.05u 8  12.5u 8  12.55u 8.7  13.0u 8.7)
 
-* forward: OUT held at the level, 30 mA pushed into IN; reverse: the other way round
+* forward, OUT held at the level and 30 mA pushed into IN, then the reverse
 Vfwd    fwd     0   pwl(0 1 7.7u 1 7.71u 0)
 Vrev    rev     0   pwl(0 0 7.7u 0 7.71u 1)
 Sout    out     low fwd 0 hold

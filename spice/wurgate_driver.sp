@@ -8,12 +8,12 @@
 XMCAS  G   GND NC   NC   sky130_fd_pr__nfet_g5v0d10v5 W=100 L=0.5 ad=29   as=29   pd=200.58 ps=200.58
 
 * cascode source keeper
-* Holds NC near GND while the switch is open; leakage from the drain at S
+* Holds NC near GND while the switch is open. Leakage from the drain at S
 * otherwise floats NC and its p-well up to 6.7 V. 1 Mohm costs 1 uA when closed.
 XRNC   NC  GND GND       sky130_fd_pr__res_high_po   W=0.35 L=1080
 
 * pull-down
-* VGS held near two thresholds: 0.2 to 0.4 mA at any VCC
+* VGS held near two thresholds, so the current changes little with VCC
 XMPD   NC  PD  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 W=5   L=1   ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * PD bias from the shifter output

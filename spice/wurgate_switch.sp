@@ -11,7 +11,8 @@ RS    SA   S   sky130_fd_pr__res_generic_m4 W=40 L=85
 RSB   S    SB  sky130_fd_pr__res_generic_m4 W=40 L=85
 
 * switch pair, sources and n-wells joined at S
-* W 4 mm per device in 40 fingers: 7.8 ohm channel at ss 85 C and VSG 1.95 V; GIDL grows with W
+* W 4 mm per device in 40 fingers for the on-resistance row at ss 85 C and
+* VSG 1.95 V. Leakage grows with W, so it is no wider.
 XMA   DA  G  SA  S  sky130_fd_pr__pfet_g5v0d10v5 W=4000 L=0.5 nf=40 ad=1160 as=1160 pd=8000.58 ps=8000.58
 XMB   DB  G  SB  S  sky130_fd_pr__pfet_g5v0d10v5 W=4000 L=0.5 nf=40 ad=1160 as=1160 pd=8000.58 ps=8000.58
 

@@ -10,7 +10,7 @@
 * S reservoir
 * 10 pF carries the gate charge that the pull-up still moves after the switch
 * has opened, which an open S at VIN 0.1 V can otherwise take only through the
-* IN junction; without it S went 0.31 V below GND at ss -20 C and 4.2 V.
+* IN junction. Without it S went 0.31 V below GND at ss -20 C and 4.2 V.
 XCS   S    GND  sky130_fd_pr__cap_mim_m3_1 W=70 L=70
 
 * hold resistor
@@ -47,8 +47,8 @@ XMD3  P    P    D2   S    sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.
 * releases the lock in about 30 ns, well before the one-shot fires.
 XML   P    Q    S    S    sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 0.1 mA at VDS 0.3 V, S 1.5 V
 XRQ   S    Q    GND  sky130_fd_pr__res_high_po W=0.35 L=250
-* 150 fF holds Q to S when the one-shot kicks P through the lock's overlap;
-* without it Q fell 0.43 V below GND at a turn-off at 0.1 V
+* 150 fF holds Q to S when the one-shot kicks P through the lock's overlap.
+* Without it Q fell 0.43 V below GND at a turn-off at 0.1 V.
 XCQ   Q    S    sky130_fd_pr__cap_mim_m3_1 W=8.6 L=8.6
 XMQ1  Q1   Q1   S    S    sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQ2  Q    Q    Q1   S    sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
