@@ -4,7 +4,8 @@
 .subckt wurgate IN OUT CTRL EN CLK VCC GND
 
 * ON gate (CTRL and EN)
-* shared by the shifter, the tie and the pump, so it sits here and not in one of them
+* Shared by the shifter, the tie and the pump, so it sits here and not in one
+* of them. Minimum NAND, and an output inverter sized for the three loads.
 XMNA   ONB  CTRL NA   GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNB   NA   EN   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPA   ONB  CTRL VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -17,14 +17,14 @@ XMC    CC  N1  S    S    sky130_fd_pr__pfet_g5v0d10v5 W=40  L=0.6 ad=11.6 as=11.
 * narrow cascode: its overlap kicks CP when the stack falls with G
 XMCC   CP  N2  CC   S    sky130_fd_pr__pfet_g5v0d10v5 W=8   L=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* GND-referenced diode and copy
+* GND-referenced diode and copy, L 2 for matching at a few microamperes
 * 50 fF on CP holds it above -0.3 V when S falls fast through the cascode's
 * drain junction, and CP's pole stays above 200 MHz
 XCP    CP  GND sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XMG1   CP  CP  GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=4   L=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMG2   X   CP  GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=4   L=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* VCC mirror
+* VCC mirror, 1:1, L 2 for matching
 XMP1   X   X   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8   L=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP2   Y   X   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8   L=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
 

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 .subckt wurgate_shifter A Y YB VCC GND VNEG
 
-* input inverter
+* input inverter, minimum size
 XMIN   AB  A   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1   L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIP   AB  A   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
