@@ -31,7 +31,7 @@ severity, what the design does about it and the bench or run that covers it.
        and held at GND and VNEG by cross-coupled pairs, VNEG is parked by
        poly resistors, and
        the shifter's Z load is a resistor so it still switches at
-       |VNEG| = 1.0 V
+       VNEG = -1.0 V
      - ``pulse`` and ``stress`` start from VNEG = 0, rows ``wake`` and
        ``function`` at ss_cold, 2.0 V
    * - R2
