@@ -21,6 +21,7 @@ XP3    clk_g                 clk_b             VCC                   VCC  sky130
 XP4    clk_g                 ON                VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
 
 * phase select, cross-coupled through the busy flags
+* PMOS W 8 in series to balance the W 2 NMOS in parallel
 XN5    charge                clk_b             GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
 XN6    charge                transfer_busy     GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
 XP5    charge                transfer_busy     charge_stack          VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8   L=0.5 ad=2.32 as=2.32 pd=16.58  ps=16.58
@@ -64,6 +65,7 @@ XN17   gnd_gate_drive        charge_bottom     GND                   GND  sky130
 XP17   gnd_gate_drive        charge_bottom     VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=6   L=0.5 ad=1.74 as=1.74 pd=12.58  ps=12.58
 
 * top window, charge AND charge_late
+* NMOS W 4 in series to balance the W 2 PMOS in parallel
 XN18   charge_top_b          charge_late       charge_top_stack      GND  sky130_fd_pr__nfet_g5v0d10v5 W=4   L=0.5 ad=1.16 as=1.16 pd=8.58   ps=8.58
 XN19   charge_top_stack      charge            GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=4   L=0.5 ad=1.16 as=1.16 pd=8.58   ps=8.58
 XP18   charge_top_b          charge            VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
@@ -98,7 +100,7 @@ XP32   transfer_d3           transfer_d2       VCC                   VCC  sky130
 XN33   transfer_late         transfer_d3       GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
 XP33   transfer_late         transfer_d3       VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=4   L=0.5 ad=1.16 as=1.16 pd=8.58   ps=8.58
 
-* bottom window
+* bottom window, sized as in the charge phase
 XN34   transfer_bottom_b     transfer          GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
 XN35   transfer_bottom_b     transfer_late     GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
 XP34   transfer_bottom_b     transfer_late     transfer_bottom_stack VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8   L=0.5 ad=2.32 as=2.32 pd=16.58  ps=16.58
@@ -110,7 +112,7 @@ XP36   neg_gate_drive        transfer_bottom_b VCC                   VCC  sky130
 XN37   gnd_hold_drive        neg_gate_drive    GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=6   L=0.5 ad=1.74 as=1.74 pd=12.58  ps=12.58
 XP37   gnd_hold_drive        neg_gate_drive    VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=12  L=0.5 ad=3.48 as=3.48 pd=24.58  ps=24.58
 
-* top window
+* top window, sized as in the charge phase
 XN38   transfer_top_b        transfer_late     transfer_top_stack    GND  sky130_fd_pr__nfet_g5v0d10v5 W=4   L=0.5 ad=1.16 as=1.16 pd=8.58   ps=8.58
 XN39   transfer_top_stack    transfer          GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=4   L=0.5 ad=1.16 as=1.16 pd=8.58   ps=8.58
 XP38   transfer_top_b        transfer          VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58

@@ -64,7 +64,7 @@ XMNL  Q    BIAS GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=8 L=2 ad=2.32 as=2.32 p
 * one-shot, VCC domain
 * ----------------------------------------------------------------------------
 
-* input inverter
+* input inverter, minimum size
 XMN0  ONB  ON   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP0  ONB  ON   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

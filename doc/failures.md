@@ -124,3 +124,14 @@ through the pull-down in reverse, and the pull-down's drain junction is
 forward biased by up to 0.92 V (`stress`, ss_cold, 2.0 V). The pull-down is
 current limited on purpose, so it cannot carry that charge at a small drop.
 This is open.
+
+## 12. Bench faults found while building
+
+Three benches gave wrong figures before they were mended. `ron` read
+0.002 ohm because both terminal switches of its staircase were open in the
+forward half; each now has its own control source. `loop` read the sink
+current with the wrong sign, so the first margins were 180 degrees off; the
+bench now prints the phase at 1 kHz next to the margin. `leak` swapped the
+direction within one transient, and G, which follows S through 1.5 Mohm and
+44 pF, had not settled, so the reverse figure read 5.04 uA instead of 4.75 uA;
+each direction now starts from its own operating point.
