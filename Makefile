@@ -7,7 +7,7 @@ CONFIG  := signoff/wurgate.toml
 CORNER  ?= tt
 BENCH   ?= pulse
 
-.PHONY: setup sim bench test pytest signoff budget plots pending clean
+.PHONY: setup sim bench test pytest layout signoff budget plots pending clean
 
 # setup
 setup:
@@ -33,6 +33,20 @@ signoff:
 pending:
 	@echo "open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
+
+# drawn core, one Magic script a block, views under build/layout
+# Each script runs in build/layout and writes CELL.gds there.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := $(basename $(notdir $(wildcard layout/wurgate_*.tcl)))
+
+layout:
+	@mkdir -p build/layout
+	@for cell in $(LAYOUT); do \
+	  echo "layout $$cell"; rm -f build/layout/$$cell.gds; \
+	  ( cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$cell.tcl \
+	      </dev/null >$$cell.log 2>&1 ) || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	  [ -s build/layout/$$cell.gds ] || { echo "no build/layout/$$cell.gds"; tail -20 build/layout/$$cell.log; exit 1; }; \
+	done
 
 # on-resistance budget
 budget:

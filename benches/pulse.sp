@@ -32,7 +32,7 @@ XDUT    in out ctrl en clk vcc 0 wurgate
 
 .control
 set num_threads=1
-save v(in) v(out) v(ctrl) i(Vcc)
+save v(in) v(out) v(ctrl) i(Vcc) i(Vgen)
 tran 1n 20.5u
 write pulse.raw v(in) v(out) v(ctrl) i(Vcc)
 
@@ -69,6 +69,14 @@ meas tran icc_a avg i(Vcc) from=2.7u to=3.6u
 meas tran icc_b avg i(Vcc) from=7.7u to=8.6u
 meas tran icc_c avg i(Vcc) from=12.7u to=13.6u
 
+* stimulus current that leaves the IN to OUT path while closed
+* The generator's own branch current is exact, where a drop across Rgen
+* would be read to the relative tolerance of VIN.
+let divert = -i(Vgen) - v(out)/1k
+meas tran divert_a avg divert from=2.7u to=3.6u
+meas tran divert_b avg divert from=7.7u to=8.6u
+meas tran divert_c avg divert from=12.7u to=13.6u
+
 * worst of the pulses
 let pulse_error = err_a
 if err_c > pulse_error
@@ -92,6 +100,13 @@ if -icc_c > active
   let active = -icc_c
 end
 let wake = t_wake - t_on_a
+let divert_worst = divert_a
+if divert_b > divert_worst
+  let divert_worst = divert_b
+end
+if divert_c > divert_worst
+  let divert_worst = divert_c
+end
 
 echo "pulse_error_pct = $&pulse_error"
 echo "pulse_error_1v_pct = $&err_b"
@@ -103,5 +118,13 @@ let active_ma = active*1e3
 echo "wake_us = $&wake_us"
 echo "off_us = $&off_us"
 echo "active_ma = $&active_ma"
+let divert_ua = divert_worst*1e6
+let divert_01_ua = divert_a*1e6
+let divert_1_ua = divert_b*1e6
+let divert_9_ua = divert_c*1e6
+echo "divert_ua = $&divert_ua"
+echo "divert_0v1_ua = $&divert_01_ua"
+echo "divert_1v0_ua = $&divert_1_ua"
+echo "divert_9v0_ua = $&divert_9_ua"
 .endc
 .end

@@ -16,8 +16,10 @@ XMPO   ON   ONB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.1
 * blocks
 XSW    IN   OUT  G    S                 wurgate_switch
 XCL    S    G    PD   VCC  GND  VNEG    wurgate_clamp
-XDR    G    PD   DRV  VNEG GND  VCC     wurgate_driver
+XDR    G    PD   DRV  BST  VNEG GND  VCC  wurgate_driver
 XSH    ON   DRV  DRVB VCC  GND  VNEG    wurgate_shifter
+XWIN   ON   WIN  VCC  GND               wurgate_window
+XSB    WIN  BST  BSTB VCC  GND  VNEG    wurgate_shifter
 XTIE   S    G    ON   VCC  GND          wurgate_tie
 XPU    CLK  ON   VCC  GND  VNEG         wurgate_pump
 

@@ -54,11 +54,13 @@ XMQ1  Q1   Q1   S    S    sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 p
 XMQ2  Q    Q    Q1   S    sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * lock current sink
-* The mirror runs at small overdrive, so Q stays near GND at low S while the
-* current drawn from S is limited to 10 uA at 2.0 V and 33 uA at 4.2 V.
+* A Widlar source: 21 kohm under the W 64 device limits the sink to 8 to 15 uA
+* at 2.0 V and 12 to 20 uA at 4.2 V, where a plain 1:4 mirror drew 36 uA at
+* 4.2 V from the stimulus. Q still reaches within 0.2 V of GND at low S.
 XRB   ON   BIAS GND  sky130_fd_pr__res_high_po W=0.35 L=400
-XMNB  BIAS BIAS GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNL  Q    BIAS GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ ratio 4
+XMNB  BIAS BIAS GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=2  L=2 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMNL  Q    BIAS QS   GND  sky130_fd_pr__nfet_g5v0d10v5 W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XRQS  QS   GND  GND  sky130_fd_pr__res_high_po W=0.69 L=45
 
 * ----------------------------------------------------------------------------
 * one-shot, VCC domain

@@ -304,3 +304,180 @@ def test_ngspice_raw_files(tmp_path, capsys):
         assert values["junction_max"] == pytest.approx(8.4, abs=1e-6)
         assert worst["junction_max"] == "xtop.x1.xn (d-b) at 3e-06 s"
     assert outputs[0] == outputs[1]
+
+
+# ============================================================================
+# Extracted layout in a sign-off run folder
+# ============================================================================
+
+# Magic lists X0 with VCC as its drain and X3 with VNEG as its drain, the
+# reverse of the schematic, so only the bias tells the source from the drain.
+EXTRACTED_TIMES = [0.0, 1e-6, 2e-6, 3e-6]
+EXTRACTED_WAVES = {
+    "vcc":     [4.2,  4.2,  4.2,  4.2],
+    "vneg":    [-4.2, -4.2, -4.2, -4.1],
+    "a":       [0.0,  4.0,  0.0,  0.0],
+    "xdut.ab": [4.2,  0.0,  4.2,  4.2],
+    "xdut.nr": [-3.7, 3.9,  -3.7, -3.7],
+    "xdut.w":  [-3.7, -3.3, -3.7, -3.6],
+    "xdut.z":  [0.0,  -4.1, 0.0,  -4.45],
+}
+
+
+def extracted_case(folder, waves=EXTRACTED_WAVES):
+    shutil.copytree(CASES / "extracted", folder)
+    names = ["time"] + [f"v({node})" for node in waves]
+    rows = [[time] + [waves[node][index] for node in waves]
+            for index, time in enumerate(EXTRACTED_TIMES)]
+    write_raw(folder / "core_shifter.raw", names, rows)
+    return folder
+
+
+def test_extracted_deck_as_listed(tmp_path, capsys):
+    folder = extracted_case(tmp_path / "run")
+    status, out, err = run(folder, capsys, "--raw", "core_shifter.raw")
+    assert status == 0, err
+    values, worst = figures(out)
+    assert values["vgs_max"] == pytest.approx(7.9)
+    assert worst["vgs_max"] == "xdut.x0 (g-s) at 0 s"
+    assert values["vds_max"] == pytest.approx(7.9)
+    assert values["nwell_min"] == pytest.approx(4.2)
+    assert values["pwell_forward_max"] == pytest.approx(0.35)
+    assert worst["pwell_forward_max"] == "xdut.x3 (b-s) at 3e-06 s"
+    assert values["junction_max"] == pytest.approx(8.4)
+    assert worst["junction_max"] == "xdut.x3 (vcc-b) at 0 s"
+
+
+def test_extracted_deck_by_bias(tmp_path, capsys):
+    folder = extracted_case(tmp_path / "run")
+    status, out, err = run(folder, capsys, "--raw", "core_shifter.raw", "--orient", "bias")
+    assert status == 0, err
+    values, worst = figures(out)
+    assert values["vgs_max"] == pytest.approx(4.2)
+    assert worst["vgs_max"] == "xdut.x0 (g-s) at 1e-06 s"
+    assert values["vgd_max"] == pytest.approx(7.9)
+    assert worst["vgd_max"] == "xdut.x0 (g-d) at 0 s"
+    assert values["vds_max"] == pytest.approx(7.9)
+    assert values["pwell_forward_max"] == pytest.approx(0.35)
+
+
+def test_extracted_deck_missing_cells(tmp_path, capsys):
+    folder = extracted_case(tmp_path / "run")
+    (folder / "cells.spice").unlink()
+    status, out, err = run(folder, capsys, "--raw", "core_shifter.raw")
+    assert status == 1 and out == ""
+    assert "cells.spice not found" in err
+
+
+def test_extracted_deck_garbled_cells(tmp_path, capsys):
+    folder = extracted_case(tmp_path / "run")
+    cells = (folder / "cells.spice").read_text()
+    (folder / "cells.spice").write_text(cells.replace(".ends shifter_cut\n", ""))
+    status, out, err = run(folder, capsys, "--raw", "core_shifter.raw")
+    assert status == 1 and out == ""
+    assert "has no .ends" in err
+
+
+@pytest.mark.parametrize("cell", [NFET, PFET])
+def test_bias_either_listing(tmp_path, capsys, cell):
+    # gate at 6 V between terminals at 1 and 9 V: the NMOS source is the
+    # 1 V end and the PMOS source the 9 V end, however the deck lists them
+    results = []
+    for listing in ("p q", "q p"):
+        first, second = listing.split()
+        folder = tmp_path / listing.replace(" ", "")
+        folder.mkdir()
+        other = PFET if cell == NFET else NFET
+        (folder / "run.sp").write_text(f"* one device\nX0 {first} g {second} 0 {cell} w=1 l=0.5\n"
+                                       f"X1 0 0 0 0 {other} w=1 l=0.5\n.end\n")
+        names, rows = columns({"p": [0, 1.0], "q": [0, 9.0], "g": [0, 6.0]}, [0.0, 1e-6])
+        write_raw(folder / "stress.raw", names, rows)
+        status, out, err = run(folder, capsys, "--orient", "bias")
+        assert status == 0, err
+        results.append(figures(out)[0])
+    assert results[0] == results[1]
+    expected = 5.0 if cell == NFET else 3.0
+    assert results[0]["vgs_max"] == pytest.approx(expected)
+    assert results[0]["vgd_max"] == pytest.approx(8.0 - expected)
+
+
+# ============================================================================
+# Figure selection
+# ============================================================================
+
+NMOS_ONLY = f"""* driver-like netlist, NMOS only
+X0 d1 g1 0 0 {NFET} w=1 l=0.5
+X1 d2 g2 d1 pw {NFET} w=1 l=0.5
+.end
+"""
+
+NMOS_WAVES = {"d1": [0, 1.0, 3.0], "g1": [0, 2.0, 0], "d2": [0, 9.0, 3.0],
+              "g2": [0, 0, 7.5], "pw": [0, 1.2, 0.5], "vcc": [3.0, 3.0, 3.0]}
+
+
+def nmos_case(folder):
+    folder.mkdir()
+    (folder / "run.sp").write_text(NMOS_ONLY)
+    names, rows = columns(NMOS_WAVES, [0.0, 1e-6, 2e-6])
+    write_raw(folder / "stress.raw", names, rows)
+    return folder
+
+
+def test_nmos_only_needs_figures(tmp_path, capsys):
+    status, out, err = run(nmos_case(tmp_path / "run"), capsys)
+    assert status == 1 and out == ""
+    assert "nwell_min cannot be measured" in err
+
+
+def test_figures_leave_out_nwell(tmp_path, capsys):
+    status, out, err = run(nmos_case(tmp_path / "run"), capsys, "--figures",
+                           "vgs_max,vgd_max,vds_max,pwell_forward_max,junction_max")
+    assert status == 0, err
+    values, worst = figures(out)
+    assert list(values) == ["vgs_max", "vgd_max", "vds_max", "pwell_forward_max", "junction_max"]
+    assert values["vgs_max"] == pytest.approx(4.5)
+    assert worst["vgs_max"] == "x1 (g-s) at 2e-06 s"
+    assert values["vds_max"] == pytest.approx(8.0)
+    assert worst["vds_max"] == "x1 (d-s) at 1e-06 s"
+    assert values["pwell_forward_max"] == pytest.approx(0.2)
+    assert worst["pwell_forward_max"] == "x1 (b-s) at 1e-06 s"
+    assert values["junction_max"] == pytest.approx(7.8)
+    assert worst["junction_max"] == "x1 (d-b) at 1e-06 s"
+    assert "nwell_min" not in out
+
+
+def test_figures_in_table_order(tmp_path, capsys):
+    status, out, err = run(make_case(tmp_path / "run"), capsys,
+                           "--figures", "junction_max, vds_max")
+    assert status == 0, err
+    values, worst = figures(out)
+    assert list(values) == ["vds_max", "junction_max"]
+    for name in values:
+        assert values[name] == pytest.approx(EXPECTED[name][0])
+        assert worst[name] == EXPECTED[name][1]
+
+
+def test_figures_nwell_without_pfet(tmp_path, capsys):
+    status, out, err = run(nmos_case(tmp_path / "run"), capsys, "--figures", "nwell_min")
+    assert status == 1 and out == ""
+    assert "nwell_min cannot be measured" in err
+
+
+@pytest.mark.parametrize("option", [["--figures", "vds_max,vbs_max"], ["--figures", " , "],
+                                    ["--orient", "sideways"]])
+def test_bad_options(tmp_path, capsys, option):
+    with pytest.raises(SystemExit) as stop:
+        stress.main(["--dir", str(make_case(tmp_path / "run")), *option])
+    assert stop.value.code == 2
+    assert capsys.readouterr().out == ""
+
+
+def test_deep_nwell_needed_only_for_junctions(tmp_path, capsys):
+    waves = {name: wave for name, wave in WAVES.items() if name != "vcc"}
+    folder = make_case(tmp_path / "run", waves)
+    status, out, err = run(folder, capsys, "--figures", "vgs_max,vds_max")
+    assert status == 0, err
+    assert figures(out)[0] == {"vgs_max": pytest.approx(4.5), "vds_max": pytest.approx(8.0)}
+
+    status, out, err = run(folder, capsys, "--figures", "vds_max,junction_max")
+    assert status == 1 and "vcc" in err

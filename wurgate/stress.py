@@ -27,6 +27,10 @@ FIGURES = {
 }
 
 
+# ways to tell the source from the drain
+ORIENTATIONS = ("netlist", "bias")
+
+
 class StressError(Exception):
     pass
 
@@ -43,7 +47,7 @@ class Worst:
 # Devices
 # ============================================================================
 
-def find_devices(netlist_path, search):
+def find_devices(netlist_path, search, figures=tuple(FIGURES)):
     try:
         devices = flatten(load(netlist_path, search), [NFET, PFET])
     except NetlistError as error:
@@ -54,14 +58,21 @@ def find_devices(netlist_path, search):
         if len(device.nodes) != 4:
             raise StressError(f"{device.name}: {len(device.nodes)} terminals, expected d g s b")
     for cell, figure in ((PFET, "nwell_min"), (NFET, "pwell_forward_max")):
-        if not any(device.cell == cell for device in devices):
+        if figure in figures and not any(device.cell == cell for device in devices):
             raise StressError(f"{netlist_path}: no {cell} found, so {figure} cannot be measured")
     return devices
 
 
-def stresses(device, voltage, deep_nwell):
+def stresses(device, voltage, deep_nwell, orient="netlist"):
     """(figure, terminals, waveform) for every stress on one device."""
     drain, gate, source, body = (voltage(node) for node in device.nodes)
+
+    # An extracted netlist lists drain and source in no set order, so the
+    # source is taken as the end where the channel forms at each time point.
+    if orient == "bias":
+        low, high = np.minimum(drain, source), np.maximum(drain, source)
+        source, drain = (low, high) if device.cell == NFET else (high, low)
+
     yield "vgs_max", "g-s", np.abs(gate - source)
     yield "vgd_max", "g-d", np.abs(gate - drain)
     yield "vds_max", "d-s", np.abs(drain - source)
@@ -78,7 +89,7 @@ def stresses(device, voltage, deep_nwell):
         yield "junction_max", "s-b", source - body
 
         # isolated p-well over deep n-well
-        if device.nodes[3] != "0":
+        if deep_nwell is not None and device.nodes[3] != "0":
             yield "junction_max", f"{deep_nwell}-b", voltage(deep_nwell) - body
 
 
@@ -86,13 +97,15 @@ def stresses(device, voltage, deep_nwell):
 # Measurement
 # ============================================================================
 
-def measure(devices, plots, deep_nwell="vcc"):
-    deep_nwell = deep_nwell.lower()
+def measure(devices, plots, deep_nwell="vcc", figures=tuple(FIGURES), orient="netlist"):
+    if orient not in ORIENTATIONS:
+        raise StressError(f"unknown orientation {orient!r}, expected one of {', '.join(ORIENTATIONS)}")
+    deep_nwell = deep_nwell.lower() if "junction_max" in figures else None
     worst = {}
 
     for plot in plots:
         needed = {node for device in devices for node in device.nodes}
-        if any(device.cell == NFET and device.nodes[3] != "0" for device in devices):
+        if deep_nwell and any(device.cell == NFET and device.nodes[3] != "0" for device in devices):
             needed.add(deep_nwell)
         missing = sorted(node for node in needed if node != "0" and not plot.has(node))
         if missing:
@@ -101,19 +114,27 @@ def measure(devices, plots, deep_nwell="vcc"):
 
         time = plot.time
         for device in devices:
-            for figure, terminals, wave in stresses(device, plot.voltage, deep_nwell):
+            for figure, terminals, wave in stresses(device, plot.voltage, deep_nwell, orient):
+                if figure not in figures:
+                    continue
                 sense = FIGURES[figure]
                 index = int(np.argmax(wave) if sense is max else np.argmin(wave))
                 value = float(wave[index])
                 best = worst.get(figure)
                 if best is None or sense(value, best.value) != best.value:
                     worst[figure] = Worst(value, device.name, terminals, float(time[index]))
+
+    missing = [figure for figure in figures if figure not in worst]
+    if missing:
+        raise StressError(f"no device gives {', '.join(missing)}")
     return worst
 
 
-def report(worst):
+def report(worst, figures=tuple(FIGURES)):
     lines = []
     for figure in FIGURES:
+        if figure not in figures:
+            continue
         entry = worst[figure]
         lines.append(f"{figure} = {entry.value:.6g}")
         lines.append(f"{figure} worst: {entry.device} ({entry.terminals}) at {entry.time:.4g} s")
@@ -124,6 +145,17 @@ def report(worst):
 # Command line
 # ============================================================================
 
+def figure_list(text):
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    if not names:
+        raise argparse.ArgumentTypeError("no figure named")
+    unknown = [name for name in names if name not in FIGURES]
+    if unknown:
+        raise argparse.ArgumentTypeError(
+            f"unknown figure {', '.join(unknown)}; known: {', '.join(FIGURES)}")
+    return tuple(name for name in FIGURES if name in names)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m wurgate.stress",
@@ -133,6 +165,11 @@ def main(argv=None):
     parser.add_argument("--netlist", default="run.sp", help="deck in the run folder")
     parser.add_argument("--raw", default="stress.raw", help="raw file in the run folder")
     parser.add_argument("--deep-nwell", default="vcc", help="net of the deep n-well")
+    parser.add_argument("--figures", type=figure_list, default=tuple(FIGURES),
+                        help="comma-separated figures to measure and print (default: all)")
+    parser.add_argument("--orient", choices=ORIENTATIONS, default="netlist",
+                        help="source and drain as the deck lists them, or from the bias at "
+                             "each time point, for extracted netlists (default: netlist)")
     args = parser.parse_args(argv)
 
     try:
@@ -145,17 +182,17 @@ def main(argv=None):
         if not netlist_path.is_file():
             raise StressError(f"netlist {netlist_path} not found")
 
-        devices = find_devices(netlist_path, [folder, Path.cwd()])
+        devices = find_devices(netlist_path, [folder, Path.cwd()], args.figures)
         try:
             plots = transient_plots(folder / args.raw)
         except RawError as error:
             raise StressError(str(error)) from None
-        worst = measure(devices, plots, args.deep_nwell)
+        worst = measure(devices, plots, args.deep_nwell, args.figures, args.orient)
     except StressError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
 
-    print(report(worst))
+    print(report(worst, args.figures))
     return 0
 
 
