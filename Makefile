@@ -3,32 +3,41 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/wurgate.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 BENCH   ?= pulse
 
-.PHONY: setup sim bench test pytest layout signoff budget plots pending clean
+.PHONY: setup sim bench test pytest layout signoff crossings budget plots pending clean
 
 # setup
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # main job: the whole macro at typical
-sim: setup
+sim: setup layout
 	signoff sim $(CONFIG) pulse --corner tt
 
 # one bench at one corner
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # tests and the whole sign-off
-test: setup pytest signoff pending
+test: setup pytest layout signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration, failing if any fails
 signoff:
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
+
+# corner crossings, outside CI
+crossings: layout
+	signoff run crossings/crossings.toml --only spec --out build/crossings
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -55,6 +64,7 @@ budget:
 # datasheet plots
 plots:
 	$(PYTHON) -m wurgate.plots
+	$(KLAYOUT_PYTHON) -m wurgate.layout_png
 
 clean:
 	rm -rf build

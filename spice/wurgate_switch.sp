@@ -11,9 +11,12 @@ RS    SA   S   sky130_fd_pr__res_generic_m4 W=40 L=85
 RSB   S    SB  sky130_fd_pr__res_generic_m4 W=40 L=85
 
 * switch pair, sources and n-wells joined at S
-* W 4 mm per device in 40 fingers for the on-resistance row at ss 85 C and
-* VSG 1.95 V. Leakage grows with W, so it is no wider.
-XMA   DA  G  SA  S  sky130_fd_pr__pfet_g5v0d10v5 W=4000 L=0.5 nf=40 ad=1160 as=1160 pd=8000.58 ps=8000.58
-XMB   DB  G  SB  S  sky130_fd_pr__pfet_g5v0d10v5 W=4000 L=0.5 nf=40 ad=1160 as=1160 pd=8000.58 ps=8000.58
+* L 0.6 gives the least product of on-resistance and GIDL, the blocking
+* device's open leakage. W 4.4 mm per device holds the on-resistance row near
+* 9 ohm at ss_hot and 2.0 V and is no wider, because GIDL and gate charge grow
+* with it. Each device has 40 fingers of 110 um, with 20 drain strips and 21
+* source strips of 0.29 um.
+XMA   DA  G  SA  S  sky130_fd_pr__pfet_g5v0d10v5 W=4400 L=0.6 nf=40 ad=638 as=669.9 pd=4411.6 ps=4632.18
+XMB   DB  G  SB  S  sky130_fd_pr__pfet_g5v0d10v5 W=4400 L=0.6 nf=40 ad=638 as=669.9 pd=4411.6 ps=4632.18
 
 .ends wurgate_switch

@@ -5,13 +5,14 @@
 import argparse
 import ast
 import json
+import math
 import operator
 import os
 import re
 import subprocess
 import sys
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .netlist import NetlistError, parse, read_lines
@@ -32,15 +33,20 @@ CHECK_GATE      = -1.95     # V, VNEG 50 mV above -2.0 V
 ROOM            = 27.0      # C
 TNOM            = 27.0      # C
 HOT             = 85.0      # C
-VLEAK           = 8.5       # V, drain to gate of the blocking device
-REFERENCE_WIDTH = 100.0     # um
+VLEAK           = 8.6       # V, drain to gate of the blocking device
 CHECK_TOLERANCE = 0.05      # split against whole-switch simulation
+LEAK_TOLERANCE  = 0.02      # leakage parts against the drain current
 
 LIMIT_OHM       = 10.0      # wurgate specification, binding rows
 TARGET_OHM      = 9.0       # wurgate architecture, section 4
 LIMIT_LEAK      = 2.0e-6    # wurgate specification, binding rows
 BUDGET_GIDL     = 1.5e-6    # wurgate architecture, section 4
 
+JUNCTIONS       = ("ad", "as", "pd", "ps")
+SERIES_TERMS    = ("rdsw", "rdswmin", "rsh")
+BINNED_TERMS    = ("lrdsw", "wrdsw", "prdsw")
+
+# same as the .spiceinit of a sign-off run, less its source path
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -49,6 +55,10 @@ set ngbehavior=hsa
 """
 
 RC_FILES = {"typical": ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
+
+# operating-point vectors of the blocking device, in amperes
+LEAK_VECTORS = {"gidl": "igidl", "impact": "isub", "channel": "id", "body_drain": "ibd"}
+LEAK_PARTS   = ("gidl", "impact", "junction", "subthreshold")
 
 
 class BudgetError(Exception):
@@ -60,7 +70,13 @@ class Device:
     name: str
     width: float
     length: float
-    multiplier: float
+    multiplier: float = 1.0
+    fingers: int = 1
+    junctions: dict = field(default_factory=dict)
+
+    @property
+    def total_width(self):
+        return self.width * self.multiplier
 
 
 @dataclass
@@ -85,9 +101,25 @@ def _number(params, key, where):
     if key not in params:
         raise BudgetError(f"{where}: no {key.upper()}")
     try:
-        return float(params[key])
+        value = float(params[key])
     except ValueError:
         raise BudgetError(f"{where}: cannot read {key.upper()}={params[key]}") from None
+    if not math.isfinite(value):
+        raise BudgetError(f"{where}: cannot read {key.upper()}={params[key]}")
+    return value
+
+
+def read_device(instance, where):
+    multiplier = _number(instance.params, "m", where) if "m" in instance.params else 1.0
+    fingers = _number(instance.params, "nf", where) if "nf" in instance.params else 1.0
+    if fingers < 1 or fingers != int(fingers):
+        raise BudgetError(f"{where}: NF={instance.params['nf']} is not a whole number of fingers")
+
+    # ngspice sets missing junction areas to zero, which hides the junction leakage
+    junctions = {key: _number(instance.params, key, where) for key in JUNCTIONS}
+
+    return Device(instance.name, _number(instance.params, "w", where),
+                  _number(instance.params, "l", where), multiplier, int(fingers), junctions)
 
 
 def read_switch(path):
@@ -118,10 +150,7 @@ def read_switch(path):
             edges.append((element.nodes[0], element.nodes[1], wire))
     for instance in cell.instances:
         if instance.cell == PFET:
-            where = f"{path}: {instance.name}"
-            multiplier = _number(instance.params, "m", where) if "m" in instance.params else 1.0
-            device = Device(instance.name, _number(instance.params, "w", where),
-                            _number(instance.params, "l", where), multiplier)
+            device = read_device(instance, f"{path}: {instance.name}")
             edges.append((instance.nodes[0], instance.nodes[2], device))
 
     # walk IN to OUT
@@ -164,11 +193,11 @@ def pdk_root():
 
 
 def kit_header(process, temp, rc):
-    """Model includes in the order that the sign-off tool writes them."""
+    """Model includes, line for line as the sign-off tool writes them."""
     root = pdk_root()
     parameters, rescap = RC_FILES[rc]
-    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1",
-             ".param process_mc_factor=1 mismatch_factor=1"]
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
     files = [f"continuous/parameters_fet_{process}.spice",
              f"continuous/parameters_res_{parameters}.spice",
              f"continuous/parameters_cap_{parameters}.spice",
@@ -183,7 +212,7 @@ def kit_header(process, temp, rc):
              f"rescap/res_{rescap}__cap_{rescap}.spice",
              f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
     lines += [f".include {root / name}" for name in files]
-    lines.append(f".temp {temp:g}")
+    lines += [".option seed=1", f".temp {temp:g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -267,14 +296,12 @@ def ngspice(deck, folder):
     (folder / "deck.sp").write_text(deck)
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=120, env={**os.environ, "HOME": str(folder)})
+                                text=True, env={**os.environ, "HOME": str(folder)})
     except FileNotFoundError:
         raise BudgetError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BudgetError("ngspice did not finish in 120 s") from None
     output = result.stdout + result.stderr
     errors = [line.strip() for line in output.splitlines()
-              if re.search(r"\berror\b|could not find", line, re.IGNORECASE)]
+              if re.search(r"\berror\b|could not find|not available", line, re.IGNORECASE)]
     if result.returncode != 0 or errors:
         detail = "; ".join(errors[:3]) or f"exit code {result.returncode}"
         raise BudgetError(f"ngspice failed: {detail}")
@@ -284,83 +311,147 @@ def ngspice(deck, folder):
 def printed(output, names):
     values = {}
     for name in names:
-        match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.MULTILINE)
+        match = re.search(rf"^{re.escape(name)}[ \t]*=[ \t]*(\S+)[ \t]*$", output, re.MULTILINE)
         if not match:
             raise BudgetError(f"ngspice printed no {name}")
-        values[name] = float(match.group(1))
+        try:
+            values[name] = float(match.group(1))
+        except ValueError:
+            raise BudgetError(f"ngspice printed {name} = {match.group(1)}") from None
+        if not math.isfinite(values[name]):
+            raise BudgetError(f"ngspice printed {name} = {match.group(1)}")
     return values
 
 
-def reference_deck(devices, header, alterations=()):
-    """One reference-width pfet for each switch device, at small VDS."""
-    width = REFERENCE_WIDTH
+def model_parameters(output, keys):
+    """Values listed by showmod, one dictionary per model in the order printed."""
+    models = []
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) != 2:
+            continue
+        if words[0] == "model":
+            models.append({"model": words[1]})
+        elif models and words[0] in keys:
+            try:
+                models[-1][words[0]] = float(words[1])
+            except ValueError:
+                raise BudgetError(f"showmod printed {words[0]} = {words[1]}") from None
+    for model in models:
+        missing = [key for key in keys if key not in model]
+        if missing:
+            raise BudgetError(f"showmod printed no {', '.join(missing)} for {model['model']}")
+    return models
+
+
+def device_line(name, nodes, device):
+    """One finger array as drawn; the multiplier is applied by the caller."""
+    junctions = " ".join(f"{key}={device.junctions[key]:g}" for key in JUNCTIONS)
+    return (f"X{name.upper()} {nodes} {PFET} W={device.width:g} L={device.length:g} "
+            f"nf={device.fingers:d} {junctions}")
+
+
+def device_path(name):
+    return f"m.x{name}.m{PFET}"
+
+
+def resistance_deck(devices, header, alterations=()):
     lines = ["* switch device on-resistance", header, f"VG g 0 {-VSG}"]
     for index, device in enumerate(devices):
         lines.append(f"VD{index} d{index} 0 {-VDS}")
-        lines.append(f"XR{index} d{index} g 0 0 {PFET} W={width:g} L={device.length:g} "
-                     f"ad={0.29 * width:g} as={0.29 * width:g} "
-                     f"pd={2 * (width + 0.29):g} ps={2 * (width + 0.29):g}")
-    lines += [".control", *alterations, "op"]
+        lines.append(device_line(f"r{index}", f"d{index} g 0 0", device))
+    lines += [".control", "set num_threads=1", *alterations, "op"]
     for index in range(len(devices)):
         lines.append(f"let r{index} = {VDS}/abs(i(vd{index}))")
         lines.append(f"print r{index}")
-        lines.append(f"showmod m.xr{index}.m{PFET} : rdsw")
+        lines.append(f"showmod {device_path(f'r{index}')} : {' '.join(SERIES_TERMS + BINNED_TERMS)}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def check_series_terms(models):
+    """Zeroing a series term must leave no length or width term behind in its bin."""
+    for model in models:
+        left = [key for key in SERIES_TERMS + BINNED_TERMS if model[key] != 0]
+        if left:
+            raise BudgetError(f"series terms of {model['model']} not zeroed: {', '.join(left)}")
+
+
 def device_resistances(devices, header, folder, intrinsic=False):
-    """Resistance of each switch device, scaled from the reference width."""
-    # The kit's bins stop at W 1010 um, so a 100 um device is simulated and
-    # scaled. A fit of R against L, 2L and 3L crosses bins and gives a negative
-    # intercept, so the extension is found by zeroing the model's series terms.
+    """Resistance of each switch device, the multiplier applied."""
     names = [f"r{index}" for index in range(len(devices))]
-    output = ngspice(reference_deck(devices, header), folder)
+    output = ngspice(resistance_deck(devices, header), folder)
     values = printed(output, names)
 
     if intrinsic:
-        # altermod takes one parameter per call, so the series terms are zeroed one by one
-        models = re.findall(r"^\s*model\s+(\S+)", output, re.MULTILINE)
+        # The series terms are zeroed in each device's own bin, one parameter per
+        # altermod call, because a second parameter on the same call is ignored.
+        models = model_parameters(output, SERIES_TERMS + BINNED_TERMS)
         if len(models) != len(devices):
-            raise BudgetError("cannot read the model bin of the reference device")
-        alterations = [f"altermod {model} {key}=0" for model in models for key in ("rdsw", "rsh")]
-        output = ngspice(reference_deck(devices, header, alterations), folder)
+            raise BudgetError("cannot read the model bin of the switch devices")
+        alterations = [f"altermod {model['model']} {key}=0"
+                       for model in models for key in SERIES_TERMS]
+        output = ngspice(resistance_deck(devices, header, alterations), folder)
+        check_series_terms(model_parameters(output, SERIES_TERMS + BINNED_TERMS))
         values = printed(output, names)
 
-    return [values[name] * REFERENCE_WIDTH / (device.width * device.multiplier)
-            for name, device in zip(names, devices)]
+    return [values[name] / device.multiplier for name, device in zip(names, devices)]
 
 
-def leakage_deck(device, alterations=()):
-    width = REFERENCE_WIDTH
-    return "\n".join([
-        "* blocking device leakage", kit_header("ff", HOT, "low"),
-        "VD d 0 0", f"VS s 0 {VLEAK}", f"VG g 0 {VLEAK}", f"VB b 0 {VLEAK}",
-        f"XL d g s b {PFET} W={width:g} L={device.length:g} ad={0.29 * width:g} "
-        f"as={0.29 * width:g} pd={2 * (width + 0.29):g} ps={2 * (width + 0.29):g}",
-        ".control", *alterations, "op",
-        "let drain = abs(i(vd))", "let body = abs(i(vb))", "let channel = abs(i(vs))",
-        "print drain", "print body", "print channel",
-        f"showmod m.xl.m{PFET} : agidl", ".endc", ".end", ""])
+def leakage_deck(devices):
+    lines = ["* blocking device leakage", kit_header("ff", HOT, "low"),
+             f"VS s 0 {VLEAK}", f"VG g 0 {VLEAK}", f"VB b 0 {VLEAK}"]
+    for index, device in enumerate(devices):
+        lines.append(f"VD{index} d{index} 0 0")
+        lines.append(device_line(f"l{index}", f"d{index} g s b", device))
+    lines += [".control", "set num_threads=1", "op"]
+    for index in range(len(devices)):
+        lines.append(f"let drain{index} = i(vd{index})")
+        for key, vector in LEAK_VECTORS.items():
+            lines.append(f"let {key}{index} = @{device_path(f'l{index}')}[{vector}]")
+        lines.append(f"print drain{index} " + " ".join(f"{key}{index}" for key in LEAK_VECTORS))
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
 
 
-def leakage(device, folder):
-    """Drain current of an off device at VLEAK from drain to gate, ff 85 C."""
-    names = ["drain", "body", "channel"]
-    output = ngspice(leakage_deck(device), folder)
-    values = printed(output, names)
+def leakage_parts(values):
+    """Drain current of an off device split by mechanism, all positive when it blocks."""
+    # ibd is the body-to-drain diode current, negative while reverse biased.
+    # The channel and impact ionization currents leave at the drain as id and isub.
+    parts = {
+        "drain":        values["drain"],
+        "gidl":         values["gidl"],
+        "impact":       values["impact"],
+        "junction":     -values["body_drain"],
+        "subthreshold": values["channel"],
+    }
+    for key, value in parts.items():
+        if value < 0:
+            raise BudgetError(f"{key} current of the blocking device is negative ({value:.3g} A)")
+    total = sum(parts[key] for key in LEAK_PARTS)
+    if abs(total - parts["drain"]) > LEAK_TOLERANCE * parts["drain"]:
+        raise BudgetError(f"leakage parts add up to {total:.4g} A against "
+                          f"{parts['drain']:.4g} A of drain current")
+    return parts
 
-    # GIDL alone, from the body current with the model's agidl zeroed
-    models = re.findall(r"^\s*model\s+(\S+)", output, re.MULTILINE)
-    if len(models) != 1:
-        raise BudgetError("cannot read the model bin of the leakage device")
-    junction = printed(ngspice(leakage_deck(device, [f"altermod {models[0]} agidl=0"]), folder),
-                       names)["body"]
-    values["junction"] = junction
-    values["gidl"] = values["body"] - junction
 
-    scale = device.width * device.multiplier / REFERENCE_WIDTH
-    return {key: value * scale for key, value in values.items()}
+def worst_leakage(results):
+    """The device that leaks most in its blocking direction."""
+    if not results:
+        raise BudgetError("no blocking device")
+    return max(results, key=lambda item: item[1]["drain"])
+
+
+def leakage(devices, folder):
+    """Each device off with VLEAK from drain to gate, ff 85 C, the multiplier applied."""
+    output = ngspice(leakage_deck(devices), folder)
+    results = []
+    for index, device in enumerate(devices):
+        keys = ["drain", *LEAK_VECTORS]
+        values = printed(output, [f"{key}{index}" for key in keys])
+        parts = leakage_parts({key: values[f"{key}{index}"] for key in keys})
+        results.append((device, {key: value * device.multiplier for key, value in parts.items()}))
+    return worst_leakage(results)
 
 
 def whole_switch(path, folder):
@@ -369,7 +460,7 @@ def whole_switch(path, folder):
         "* whole switch on-resistance", kit_header("ss", HOT, "high"),
         f".include {Path(path).resolve()}",
         f"XSW in out g s {SWITCH_CELL}", f"VIN in 0 {CHECK_VIN}", f"IOUT out 0 {CURRENT:g}",
-        f"VG g 0 {CHECK_GATE}", ".control", "op",
+        f"VG g 0 {CHECK_GATE}", ".control", "set num_threads=1", "op",
         f"let ron = (v(in) - v(out))/{CURRENT:g}", "print ron", ".endc", ".end", ""])
     return printed(ngspice(deck, folder), ["ron"])["ron"]
 
@@ -391,8 +482,7 @@ def split(room, room_intrinsic, hot, wiring_room, wiring_hot):
 def budget(switch_path, folder):
     switch = read_switch(switch_path)
     devices = switch.devices
-    widths = ", ".join(f"{device.width * device.multiplier:g}/{device.length:g}"
-                       for device in devices)
+    sizes = ", ".join(f"{device.total_width:g}/{device.length:g}" for device in devices)
 
     room_header = kit_header("ss", ROOM, "high")
     room = sum(device_resistances(devices, room_header, folder))
@@ -403,7 +493,7 @@ def budget(switch_path, folder):
     parts = split(room, room_intrinsic, hot, wiring_room, wiring_hot)
 
     sources = {
-        "channel":     f"{len(devices)} pfet W/L {widths} um, ss 27 C, VSG {VSG} V, "
+        "channel":     f"{len(devices)} pfet W/L {sizes} um, ss 27 C, VSG {VSG} V, "
                        f"VDS {VDS} V, series terms zeroed",
         "extension":   "model series terms (rdsw, rsh x nrd), ss 27 C",
         "wiring":      f"{len(switch.wires)} metal straps, kit sheet resistance at rc high, 27 C",
@@ -413,8 +503,7 @@ def budget(switch_path, folder):
             for key, value in parts.items()]
     total = sum(parts.values())
 
-    blocking = max(devices, key=lambda device: device.width * device.multiplier)
-    leak = leakage(blocking, folder)
+    blocking, leak = leakage(devices, folder)
 
     return {
         "corner": f"ss, {HOT:g} C, rc high, VSG {VSG} V",
@@ -424,12 +513,14 @@ def budget(switch_path, folder):
         "target_ohm": TARGET_OHM,
         "leakage": {
             "device": blocking.name,
-            "width_um": blocking.width * blocking.multiplier,
-            "condition": f"ff, {HOT:g} C, {VLEAK} V drain to gate, gate and body at source",
+            "width_um": blocking.total_width,
+            "length_um": blocking.length,
+            "condition": f"ff, {HOT:g} C, {VLEAK:g} V drain to gate, gate and body at source",
             "drain_a": leak["drain"],
             "gidl_a": leak["gidl"],
+            "impact_a": leak["impact"],
             "junction_a": leak["junction"],
-            "subthreshold_a": leak["channel"],
+            "subthreshold_a": leak["subthreshold"],
             "gidl_budget_a": BUDGET_GIDL,
             "limit_a": LIMIT_LEAK,
         },
@@ -438,6 +529,13 @@ def budget(switch_path, folder):
 
 def verdict(value, bound):
     return "met" if value <= bound else "missed"
+
+
+def amperes(value):
+    for scale, unit in ((1e-6, "uA"), (1e-9, "nA")):
+        if abs(value) >= scale:
+            return f"{value / scale:7.3f} {unit}"
+    return f"{value / 1e-12:7.3f} pA"
 
 
 def table(result):
@@ -455,13 +553,15 @@ def table(result):
                      f"G {CHECK_GATE:g} V, {CURRENT * 1e3:g} mA (split {100 * result['check_error']:+.1f} %)")
 
     leak = result["leakage"]
-    lines += ["", f"Leakage of {leak['device']} (W {leak['width_um']:g} um) at {leak['condition']}",
-              f"  drain current    {leak['drain_a'] * 1e6:7.3f} uA   limit {leak['limit_a'] * 1e6:g} uA"
+    lines += ["", f"Leakage of {leak['device']} (W {leak['width_um']:g} um, L {leak['length_um']:g} um) "
+              f"at {leak['condition']}",
+              f"  drain current      {amperes(leak['drain_a'])}   limit {amperes(leak['limit_a']).strip()}"
               f" ({verdict(leak['drain_a'], leak['limit_a'])})",
-              f"  GIDL             {leak['gidl_a'] * 1e6:7.3f} uA   budget "
-              f"{leak['gidl_budget_a'] * 1e6:g} uA",
-              f"  drain junction   {leak['junction_a'] * 1e6:7.3f} uA",
-              f"  subthreshold     {leak['subthreshold_a'] * 1e6:7.3f} uA"]
+              f"  GIDL               {amperes(leak['gidl_a'])}   budget "
+              f"{amperes(leak['gidl_budget_a']).strip()} ({verdict(leak['gidl_a'], leak['gidl_budget_a'])})",
+              f"  impact ionization  {amperes(leak['impact_a'])}",
+              f"  junction           {amperes(leak['junction_a'])}",
+              f"  subthreshold       {amperes(leak['subthreshold_a'])}"]
     return "\n".join(lines)
 
 
@@ -501,6 +601,7 @@ def main(argv=None):
         print(f"budget: {failure}", file=sys.stderr)
         return 1
     return 0
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -98,22 +98,76 @@ it was not kept.
 
 ## 10. Open-switch leakage out of reach
 
-`leak` at ff_hot gives 4.75 uA against the 2 uA limit. The budget
-(`make budget`) splits it into 3.65 uA of drain junction leakage at the
-blocking device, which scales with width alone in the kit's model, 0.28 uA of
-GIDL and 0.01 uA of subthreshold. Three attempts were recorded:
+`leak` at ff_hot gives 2.62 uA against the 2 uA limit. Nearly all of it is
+gate-induced drain leakage (GIDL) of the blocking device, whose gate and body
+sit near S at about 8.6 V while its drain is at the low terminal. The budget
+(`make budget`) reads that device's own operating point (`igidl`, `isub`, `id`
+and `ibd`) at ff, 85 C and 8.6 V from drain to gate. For one device of W 4400,
+L 0.6 it gives 2.48 uA of GIDL, 3.2 nA of impact ionization, 2.2 nA of
+subthreshold current and 17 pA of drain junction leakage. The bench reads
+0.14 uA more than the device alone, from the macro's own bias and the other
+blocks.
+
+An earlier budget called 3.65 uA of the first switch's leakage drain junction
+leakage and only 0.28 uA GIDL. It zeroed the model's `agidl` with `altermod`,
+but the kit's bin for L 0.5 to 0.6 um carries most of the GIDL in its length
+term `lagidl`, which that call left in place, so the remainder was GIDL as
+well. The junction leakage of that switch was 33 pA.
+
+GIDL in the kit's model scales with width and depends on length through the
+bins. The table below gives it per um of width at ff, 85 C and 8.6 V, for
+100 um fingers.
+
+| L (um) | GIDL (nA/um) |
+|---|---|
+| 0.5 | 1.10 |
+| 0.55 | 0.77 |
+| 0.6 | 0.56 |
+| 0.7 | 0.56 |
+| 0.8 | 0.55 |
+| 1.0 | 0.90 |
+
+The on-current falls by about 22% from L 0.5 to L 0.6, so the product of the
+pair's channel resistance and its leakage is least at L 0.6 over L 0.5 to
+2 um. With the 0.7 ohm of wiring, a pair within the 10 ohm row leaks at least
+2.16 uA (Review of the first release, finding R12), so no size meets both rows
+with this device.
+
+GIDL barely moves with temperature or process in the model. At L 0.6 it is
+0.563 nA/um at ff and -20, 27 and 85 C, and the same at tt and 27 C. Only the
+subthreshold and impact ionization parts, a few nA at 85 C, change. The `leak`
+bench gives 2.25 uA at tt (27 C, 3.0 V) against 2.62 uA at ff_hot.
+
+The attempts recorded so far are listed below.
 
 | Attempt | Switch, per device | leak at ff_hot | ron at ss_hot, 2.0 V |
 |---|---|---|---|
 | 1 | W 4000, L 0.5 | 4.75 uA | 7.29 ohm |
 | 2 | W 1700, L 0.5 | 2.02 uA | 15.16 ohm |
 | 3 | W 4000, L 1.0 | 3.48 uA | 13.87 ohm |
+| 4 | W 4400, L 0.6 | 2.62 uA | 9.04 ohm |
 
-A fourth, G held 0.3 V below S while open, raised the leakage of a 4 mm pair to
-21 uA at ff_hot (scratch operating point). The on-resistance row needs at least
-about 2.8 mm per device, which leaks at least 3.3 uA, so no width meets both
-rows with this device. The switch stays at 4 mm, which keeps margin on the
-binding on-resistance row, and the leakage row stays open with its best figure.
+The fourth attempt's figures come from
+`signoff sim signoff/wurgate.toml leak --corner ff_hot` and
+`signoff sim signoff/wurgate.toml ron --corner ss_hot`. With the earlier
+driver, whose pull-down held G at VNEG while closed, W 4000 at L 0.6 gave
+2.39 uA and 8.96 ohm. The present driver holds G through its hold mirror
+after the slew window, and at ss_hot, 2.0 V and VIN 0.1 V G settles at
+-1.79 V, 0.18 V above VNEG, so VSG is 2.05 V where it was 2.21 V. W 4000 then
+gives 9.85 ohm and W 4200 gives 9.42 ohm, so the switch is W 4400, the
+narrowest that holds the row near 9 ohm. Its larger gate (2640 um2 per device
+against 2000 um2 for the first switch) leaves the wake-up at 0.89 us at
+ss_hot and 0.65 us at tt, the turn-off at 0.29 us and 0.24 us (all at 2.0 V),
+and the clamp loop's phase margin at 67.5 degrees (`loop`, ss_cold, 4.2 V).
+
+Holding G below S while open does not close the gap. At 0.3 V below S a 4 mm
+pair at L 0.5 leaked 21 uA at ff_hot (scratch operating point). At 0.15 V
+below S, GIDL plus channel leakage falls by 12%, which leaves no margin on
+either row and depends on an untrimmed offset (Review of the first release,
+finding R12).
+
+The switch stays at W 4400, L 0.6, which keeps margin on the binding
+on-resistance row, and the leakage row stays open with its best figure.
 
 ## 11. G below VNEG on a fast falling edge at 2.0 V
 
