@@ -131,3 +131,103 @@ Both held for the plan and are part of the design.
        pull-up gate is clamped both ways
      - ``pulse`` segment D and ``stress`` step IN 0.1 to 9 V in 100 ns while
        closed; project row ``edge_conduction``
+
+3. Findings of the first release review
+=======================================
+
+The schematic release was reviewed block by block and its benches were rerun
+at every corner. The findings keep their numbers from that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - R12
+     - The open-switch leakage was read as drain junction leakage. The
+       budget zeroed ``agidl`` with ``altermod``, which left the kit's
+       length term in place, so its remainder was GIDL too, and the switch
+       length had been chosen without it
+     - major
+     - The budget reads ``igidl``, ``isub``, ``id`` and ``ibd`` of the
+       blocking device from its operating point. The switch is L 0.6 um, the
+       length with the least product of channel resistance and GIDL, and
+       W 4.4 mm per device for margin on ``ron``. The ``leak`` row stays out
+       of reach with its best figure (design failures, section 10)
+     - rows ``leak`` and ``ron``, ``make budget``
+   * - R13
+     - Up to 0.3 mA of the stimulus left the IN to OUT path while closed at
+       VCC 4.2 V and VIN 0.1 to 1 V, because nothing starved the pull-down
+       where S is too low for the copy path, and 63 to 102 uA more left S
+       at VIN 9 V through the stack and the tie's lock sink
+     - major
+     - The pull-down has a slew mode, on for a window of 0.9 to 1.4 us
+       after ON rises, and a hold mode, a mirror of 7.5 to 19 uA that the
+       stack absorbs. The tie's lock sink is a Widlar source, 8 to 20 uA
+       over supply. Reviewed as an architecture change (section 4)
+     - project row ``divert`` on ``pulse`` at 2.0 V and 4.2 V, every
+       corner; ``loop`` at VIN 1, 5 and 9 V; rows ``wake``, ``startup``,
+       ``stability``
+   * - R14
+     - The planted compensation fault applied only with fuzz and an offset
+     - minor
+     - Every patch is made again from the files as they stand. The
+       compensation fault now patches the schematic and the layout's unit
+       size alike, because the clamp is simulated from its layout
+     - the patch log of the fault run; ``patch --dry-run --fuzz=0``
+   * - R15
+     - A close after a high pulse pushes about 12 pC from S into OUT,
+       because S and its 10 pF stay near the last high level
+     - note
+     - None in the circuit. The model's charge injection must include it
+     - the model's charge-injection figure, third release
+
+4. Review of the two-mode pull-down
+===================================
+
+The slew and hold modes of the pull-down (R13) change the architecture, so
+they were reviewed before the driver was drawn, from the specification and
+the plan alone, by working cases at the worst corner in simulation. The
+review ran on the hold mode as first built: a plain 1:1 mirror fed from DRV
+through 150 kohm, beside a 1 Mohm keeper from NC to GND.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - F1
+     - VIN 0.1 V, VCC 2.0 V, ss_hot. The hold mirror was loaded to 0.8 to
+       0.95 of its current by the keeper and the tie's hold resistor, so G
+       sat 50 mV above VNEG and, after the 30 mA step of ``ron``, 180 mV
+       above. ``ron`` read 9.85 ohm against 8.96 ohm before the change
+     - major
+     - The keeper is a GND-gated PMOS that conducts only when NC rises
+       above GND while open, so it takes nothing while closed. The hold
+       feed is split by a two-diode clamp and raised to 7.5 to 10 uA at
+       2.0 V, and the mirror is W 16 for a low saturation voltage
+     - row ``ron`` at ss_hot; corner crossing ss at 85 C, 2.0 V
+   * - F2
+     - ss at 85 C with low resistors and capacitors, VCC 2.0 V. The window
+       ended at 0.94 us while VNEG was still 80 mV short of its level, and
+       the hold could not pull G after it. ``ron`` read 10.04 ohm
+     - major
+     - Same fix as F1, so the hold follows VNEG as it settles
+     - corner crossings (``make crossings``)
+   * - F3
+     - VCC 2.0 V, ss_hot. After an upward step of S while closed, G follows
+       S and VSG stays near its low-VIN value until the hold has pulled G
+       down again, so the on-resistance from 1 to 8.7 V rose 30 to 45 %
+     - minor
+     - The larger net hold current of the F1 fix shortens that recovery.
+       VSG never falls below its value before the step, and the
+       on-resistance stays below its VIN 0.1 V figure
+     - ``ron`` steps 1 to 9

@@ -481,3 +481,66 @@ def test_deep_nwell_needed_only_for_junctions(tmp_path, capsys):
 
     status, out, err = run(folder, capsys, "--figures", "vds_max,junction_max")
     assert status == 1 and "vcc" in err
+
+
+# ============================================================================
+# One block of a bench
+# ============================================================================
+
+UNDER = f"""* bench with a block and its load
+.include cells.spice
+XBLOCK a g 0 block
+XLOAD b g 0 block
+.end
+"""
+
+BLOCK = f"""* cells
+.subckt block D G S
+XN D G S S {NFET} w=1 l=0.5
+XP S G D D {PFET} w=1 l=0.5
+.ends
+"""
+
+
+def under_case(tmp_path, block_vds, load_vds):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "run.sp").write_text(UNDER)
+    (folder / "cells.spice").write_text(BLOCK)
+    waves = {"a": [0, block_vds, 0], "b": [0, load_vds, 0], "g": [0, 0, 0]}
+    names, rows = columns(waves, [0.0, 1e-6, 2e-6])
+    write_raw(folder / "stress.raw", names, rows)
+    return folder
+
+
+@pytest.mark.parametrize("block_vds, load_vds", [(3.0, 9.0), (9.0, 3.0)])
+def test_under_measures_the_block_alone(tmp_path, capsys, block_vds, load_vds):
+    folder = under_case(tmp_path, block_vds, load_vds)
+    status, out, err = run(folder, capsys, "--under", "xblock", "--figures", "vds_max")
+    assert status == 0, err
+    values, where = figures(out)
+    assert values["vds_max"] == pytest.approx(block_vds)
+    assert where["vds_max"].startswith("xblock.")
+
+
+def test_under_every_device_without_it(tmp_path, capsys):
+    folder = under_case(tmp_path, 3.0, 9.0)
+    status, out, err = run(folder, capsys, "--figures", "vds_max")
+    assert status == 0, err
+    values, where = figures(out)
+    assert values["vds_max"] == pytest.approx(9.0)
+    assert where["vds_max"].startswith("xload.")
+
+
+def test_under_unknown_instance_fails(tmp_path, capsys):
+    folder = under_case(tmp_path, 3.0, 9.0)
+    status, out, err = run(folder, capsys, "--under", "xdriver", "--figures", "vds_max")
+    assert status == 1
+    assert "no " in err and "xdriver" in err
+    assert out == ""
+
+
+def test_under_is_no_name_prefix(tmp_path, capsys):
+    folder = under_case(tmp_path, 3.0, 9.0)
+    status, out, err = run(folder, capsys, "--under", "xblo", "--figures", "vds_max")
+    assert status == 1

@@ -47,13 +47,20 @@ class Worst:
 # Devices
 # ============================================================================
 
-def find_devices(netlist_path, search, figures=tuple(FIGURES)):
+def find_devices(netlist_path, search, figures=tuple(FIGURES), under=None):
     try:
         devices = flatten(load(netlist_path, search), [NFET, PFET])
     except NetlistError as error:
         raise StressError(str(error)) from None
     if not devices:
         raise StressError(f"{netlist_path}: no {NFET} or {PFET} instance found")
+
+    # one block of a bench, by its instance name
+    if under:
+        prefix = under.lower() + "."
+        devices = [device for device in devices if device.name.lower().startswith(prefix)]
+        if not devices:
+            raise StressError(f"{netlist_path}: no {NFET} or {PFET} under instance {under}")
     for device in devices:
         if len(device.nodes) != 4:
             raise StressError(f"{device.name}: {len(device.nodes)} terminals, expected d g s b")
@@ -170,6 +177,8 @@ def main(argv=None):
     parser.add_argument("--orient", choices=ORIENTATIONS, default="netlist",
                         help="source and drain as the deck lists them, or from the bias at "
                              "each time point, for extracted netlists (default: netlist)")
+    parser.add_argument("--under", help="measure only the devices under this instance, "
+                                        "such as xdrv (default: every device)")
     args = parser.parse_args(argv)
 
     try:
@@ -182,7 +191,7 @@ def main(argv=None):
         if not netlist_path.is_file():
             raise StressError(f"netlist {netlist_path} not found")
 
-        devices = find_devices(netlist_path, [folder, Path.cwd()], args.figures)
+        devices = find_devices(netlist_path, [folder, Path.cwd()], args.figures, args.under)
         try:
             plots = transient_plots(folder / args.raw)
         except RawError as error:
