@@ -37,7 +37,7 @@ signoff:
 
 # corner crossings, outside CI
 crossings: layout
-	signoff run crossings/crossings.toml --only spec --out build/crossings
+	signoff run crossings/crossings.toml --only spec -j $(or $(JOBS),4) --out build/crossings
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -80,10 +80,12 @@ XMN2  DB   X1   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29
 XMP2  DB   X1   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * end delay, falling edge only
-* pulse of 210 ns at ss -20 C and 2.0 V, 100 ns at ff 85 C
+* pulse of about 320 ns at ss -20 C and 2.0 V and 150 ns at ff 85 C. At
+* 100 ns the pull-up left the 4.4 mm switch at VSG 0.92 V, still carrying
+* 5 mA, after a 9 V pulse at ff 85 C and 4.2 V.
 XMN3  X2   ONB  Y2   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP3  X2   ONB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR2   Y2   GND  GND  sky130_fd_pr__res_high_po W=0.35 L=650
+XR2   Y2   GND  GND  sky130_fd_pr__res_high_po W=0.35 L=1000
 XC2   X2   GND  sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 XMN4  EB   X2   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP4  EB   X2   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

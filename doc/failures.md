@@ -172,12 +172,26 @@ on-resistance row, and the leakage row stays open with its best figure.
 ## 11. G below VNEG on a fast falling edge at 2.0 V
 
 With the switch closed at 9 V and VCC 2.0 V, a generator step to 0.1 V in
-100 ns carries G down with S through 44 pF, but G can only go to VNEG
-(-2.0 V), 1.2 V above where the clamp held it. The charge has to come back
-through the pull-down in reverse, and the pull-down's drain junction is
-forward biased by up to 0.92 V (`stress`, ss_cold, 2.0 V). The pull-down is
-current limited on purpose, so it cannot carry that charge at a small drop.
-This is open.
+100 ns carries G down with S through about 50 pF, but G can only go to VNEG
+(-2.0 V), 1.7 V above where the clamp held it at ss_cold. About 80 pC has to
+come back into G within the edge, and with no channel able to carry it at a
+small drop, the pull-down's drain junction to its p-well is forward biased.
+For a channel to carry 1.5 mA from GND into NC with less than 0.3 V of
+forward bias, while drawing under a microampere with NC at VNEG, its gate
+must sit a little below one threshold above VNEG and it must swing three
+decades in 0.25 V, which needs a bias current in the nanoamperes. Three
+attempts were recorded, each with the 100 ns edge of `stress` in a scratch
+deck at ss_cold and 2.0 V.
+
+| Attempt | Change | n+ forward bias | Side effect |
+|---|---|---|---|
+| 1 | none (first release) | 0.92 V | |
+| 2 | slew and hold pull-down (section 13) | 0.89 V | |
+| 3 | NMOS from GND into NC in the cascode's p-well, gate on the hold mirror's diode, W 10 and W 40, L 1 | 0.86 V and 0.71 V | VSG at VIN 0.1 V, ss_hot, 2.0 V fell from 2.01 V to 1.86 V and 1.78 V |
+
+The row stays open with its best figure, 0.89 V. At 4.2 V the pump's
+bottom-plate switch is forward biased by 0.30 V on its first transfers
+(section 9), which is also listed.
 
 ## 12. Bench faults found while building
 
@@ -189,3 +203,58 @@ bench now prints the phase at 1 kHz next to the margin. `leak` swapped the
 direction within one transient, and G, which follows S through 1.5 Mohm and
 44 pF, had not settled, so the reverse figure read 5.04 uA instead of 4.75 uA;
 each direction now starts from its own operating point.
+
+## 13. Stimulus current diverted while closed
+
+`pulse` at tt and 4.2 V showed the generator delivering 180, 237 and 85 uA
+more than reached the electrode at VIN 0.1, 1.0 and 9 V. Below about 1.5 V
+at S the clamp's copy path has no headroom, so nothing starved the
+pull-down, and its whole 0.2 to 0.5 mA ran from S through the stack into
+VNEG. At 9 V the loop held the stack at five times the PD feed current, and
+the tie's lock sink took up to 36 uA more at 4.2 V. The bench's 10 ohm
+voltage source hid this, because the pulse error is read after it.
+
+The pull-down now has two modes. The slew pull-down is fed from BST, which a
+second shifter makes from a new one-shot (`wurgate_window`) for 0.9 to 1.4 us
+after ON rises, long enough for the pump start and the gate slew at the
+slowest corner. After it, a hold mirror of 7.5 to 19 uA keeps G down, and
+the stack absorbs that current wherever the copy path is out of headroom.
+The tie's lock sink became a Widlar source of 8 to 20 uA over supply.
+`pulse` now prints `divert_ua`, the worst over the three closed plateaus,
+and a project row holds it at 50 uA.
+
+## 14. Hold mirror too weak at 2.0 V
+
+The hold mode as first built, a 1:1 mirror fed from DRV through 150 kohm,
+sank 3.5 to 5 uA at 2.0 V, and a 1 Mohm keeper from NC to GND and the tie's
+1.5 Mohm took up to 95 % of it. At VIN 0.1 V, ss_hot and 2.0 V, G sat
+50 mV above VNEG, and after the 30 mA step of `ron` it sat 180 mV above,
+so `ron` read 9.85 ohm against 8.96 ohm with the old pull-down (review of
+the two-mode pull-down, findings F1 to F3). The keeper became a GND-gated
+PMOS in an n-well at VCC, which conducts only when NC rises above GND while
+the switch is open (NC then stays under 1.3 V at ff_hot) and takes nothing
+while closed. The hold feed is split by a two-diode clamp, so it gives 7.5 to
+10 uA at 2.0 V and only 16 to 19 uA at 4.2 V, and the mirror is W 16 for a
+lower saturation voltage. G now settles within 15 mV of VNEG at the
+operating point.
+
+## 15. Extracted netlists list drain and source in no set order
+
+On the drawn shifter, Magic listed the injection PMOS with drain and source
+swapped, so the stress measurement read its 7.95 V from gate to drain as
+`vgs_max`. The measurement now takes, with `--orient bias`, the source of
+each device at each time point as its lower terminal for an NMOS and its
+higher for a PMOS, and every bench on an extracted netlist uses it. The
+driver's bench also measures only the devices under the driver's instance
+(`--under`), because with no clamp on it the tie and the switch carry the
+whole 9 V plus VCC from S to G.
+
+## 16. Planted compensation fault missed after drawing
+
+Once the clamp was simulated from its layout, the planted fault that shrinks
+its compensation capacitor in the schematic changed nothing that `loop`
+simulated, so it could no longer be caught. The patch now makes the same
+slip in the schematic and in the unit size of the layout's MIM array
+(3 um a side instead of 30), and `loop` reads 13 degrees at tt and 4.2 V
+with it.
+
