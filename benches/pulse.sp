@@ -76,6 +76,7 @@ let divert = -i(Vgen) - v(out)/1k
 meas tran divert_a avg divert from=2.7u to=3.6u
 meas tran divert_b avg divert from=7.7u to=8.6u
 meas tran divert_c avg divert from=12.7u to=13.6u
+meas tran divert_slew integ divert from=0.5u to=2.7u
 
 * worst of the pulses
 let pulse_error = err_a
@@ -126,5 +127,7 @@ echo "divert_ua = $&divert_ua"
 echo "divert_0v1_ua = $&divert_01_ua"
 echo "divert_1v0_ua = $&divert_1_ua"
 echo "divert_9v0_ua = $&divert_9_ua"
+let divert_slew_nc = divert_slew*1e9
+echo "divert_slew_nc = $&divert_slew_nc"
 .endc
 .end

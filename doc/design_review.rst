@@ -49,16 +49,18 @@ severity, what the design does about it and the bench or run that covers it.
    * - R4
      - GIDL of a 10 mm switch leaks 5 to 10 uA
      - critical
-     - MA and MB are 4 mm each. The budget gives 8.7 ohm at ss_hot and
-       3.9 uA of leakage, mostly gate-edge drain junction at 8.6 V, so
-       the ``leak`` row is out of reach at any width that meets ``ron``
+     - MA and MB are W 4.4 mm, L 0.6 each, the length with the least
+       product of on-resistance and GIDL, and ``ron`` reads 8.66 ohm at
+       ss_hot. The budget reads GIDL from the device's operating point
+       (2.48 uA at ff, 85 C and 8.6 V), and a pair inside ``ron`` leaks at
+       least 2.16 uA, so ``leak`` (2.66 uA) is out of reach with this device
      - rows ``ron`` and ``leak``, ``make budget``
    * - R5
      - Driver cascode above 10.5 V, drain junction near breakdown
      - critical
      - Cascode W 100 in its own p-well tied to its source, VGS under 1.2 V,
-       with a 1 Mohm keeper so its source and p-well stay near GND while the
-       switch is open
+       with a GND-gated PMOS keeper so its source and p-well stay within
+       about 1.3 V of GND while the switch is open
      - rows ``vds`` and ``junction`` on ``stress``
    * - R6
      - Clamp window too narrow

@@ -66,7 +66,7 @@ def plot_ron(runs, out_path):
     axes.axhline(10, color="black", linewidth=0.8)
     axes.set_xlabel("lower terminal (V)")
     axes.set_ylabel("on-resistance at 30 mA (ohm)")
-    axes.set_title("On-resistance, VCC 2.0 V, schematic")
+    axes.set_title("On-resistance, VCC 2.0 V, core extracted")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
@@ -88,7 +88,7 @@ def plot_pulse(runs, out_path):
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("V")
     bottom.legend(fontsize=7)
-    top.set_title("Pulses at 0.1, 1.0 and 9 V, tt, VCC 3.0 V, schematic")
+    top.set_title("Pulses at 0.1, 1.0 and 9 V, tt, VCC 3.0 V, core extracted")
     for axes in (top, bottom):
         axes.grid(alpha=0.3)
     figure.tight_layout()

@@ -6,16 +6,24 @@ neurostimulator on SKY130. It connects a pulse generator (IN) to an electrode
 over -20 to 85 C, draws about 10 nA while idle at 85 C and is fully on within
 0.9 us of CTRL.
 
-The switch is two 4 mm `pfet_g5v0d10v5` devices in series with their sources
-and n-wells joined at S, so no body diode conducts while it is open. When CTRL
-and EN are high, a clocked inverting charge pump makes VNEG = -VCC and a
-current-limited, cascoded pull-down drags the gate G toward VNEG. A stack of
-three diode-connected PMOS from S to G starts to conduct as VSG nears 3.5 V;
-its current is copied through the GND and VCC domains into a mirror that
-starves the pull-down, so VSG settles a fixed, untrimmed clamp voltage below S
-at any stimulus level. When CTRL falls, the shifter releases the pull-down, a
-one-shot fires a capacitively coupled pull-up that lifts G to S, and a
-resistor then holds VGS at 0 with no static current.
+The switch is two `pfet_g5v0d10v5` devices of 4.4 mm and L 0.6 um in series,
+with their sources and n-wells joined at S, so no body diode conducts while it
+is open. When CTRL and EN are high, a clocked inverting charge pump makes
+VNEG = -VCC and a current-limited, cascoded pull-down drags the gate G toward
+VNEG. A stack of three diode-connected PMOS from S to G starts to conduct as
+VSG nears 3.5 V; its current is copied through the GND and VCC domains into a
+mirror that starves the pull-down, so VSG settles a fixed, untrimmed clamp
+voltage below S at any stimulus level. The strong pull-down is on only for a
+slew window of about 1 us after CTRL rises. A hold mirror of 7.5 to 19 uA then
+keeps G down, and wherever S is too low for the copy path the stack absorbs
+that small current, so little of the stimulus leaves the IN to OUT path. When
+CTRL falls, the shifters release the pull-down, a one-shot fires a
+capacitively coupled pull-up that lifts G to S, and a resistor then holds VGS
+at 0 with no static current.
+
+The clamp loop, the driver and the level shifter are drawn in Magic from the
+kit's generated devices, DRC and LVS clean, and every figure of the macro is
+simulated with those three blocks extracted from their layout.
 
 ## 1. Block diagram
 
@@ -39,25 +47,28 @@ The macro is split into the blocks below, one SPICE subcircuit a file in
            |--[AND]--+            |                    |
      EN o--+         |     +------+--------------------+-----+
                      |     |  wurgate_driver                 |
-                     |     |  GND-gated cascode, pull-down,  |
-                     |     |  PD held two thresholds up      |
-                     |     +-------------^-------------------+
-                     |                   | DRV (VNEG..GND)
-                     +-----> wurgate_shifter (0..VCC to VNEG..GND)
-                     |                   |
-    CLK o------------+-----> wurgate_pump ----> VNEG = -VCC while ON
+                     |     |  GND-gated cascode, slew        |
+                     |     |  pull-down, hold mirror         |
+                     |     +------^---------------^----------+
+                     |            | DRV           | BST (VNEG..GND)
+                     +---> wurgate_shifter        |
+                     |                            |
+                     +---> wurgate_window --> wurgate_shifter
+                     |     (slew window)
+    CLK o------------+---> wurgate_pump ----> VNEG = -VCC while ON
 ```
 
 The ports of each block are given below.
 
 | Block | Ports | Contents |
 |---|---|---|
-| `wurgate` | IN OUT CTRL EN CLK VCC GND | top level; also holds the ON gate (CTRL and EN) that three blocks share |
-| `wurgate_switch` | IN OUT G S | MA and MB, 4000/0.5 um each in 40 fingers, metal 4 wiring estimates |
-| `wurgate_clamp` | S G PD VCC GND VNEG | stack, cascoded 1:10 copy, GND diode, VCC and VNEG mirrors, 29 pF compensation |
-| `wurgate_driver` | G PD DRV VNEG GND VCC | W 100 cascode in its own p-well, W 5 pull-down, 200 kohm PD bias, two-diode limit |
-| `wurgate_shifter` | A Y YB VCC GND VNEG | current injected from VCC into a VNEG-domain mirror, resistor load, buffers |
-| `wurgate_tie` | S G ON VCC GND | 1.5 Mohm hold, W 60 pull-up, 1.15 pF coupling with the kick held near 2.7 V, three-diode gate clamp, ON-gated lock, one-shot, 10 pF S reservoir |
+| `wurgate` | IN OUT CTRL EN CLK VCC GND | top level; also holds the ON gate (CTRL and EN) that four blocks share, and the two shifters |
+| `wurgate_switch` | IN OUT G S | MA and MB, 4400/0.6 um each in 40 fingers, metal 4 wiring estimates |
+| `wurgate_clamp` | S G PD VCC GND VNEG | stack, cascoded 1:10 copy, GND diode, VCC and VNEG mirrors, 29 pF compensation (drawn) |
+| `wurgate_driver` | G PD DRV BST VNEG GND VCC | W 100 cascode in its own p-well, GND-gated PMOS keeper, W 5 slew pull-down with 200 kohm PD bias and two-diode limit, hold mirror with a clamped feed (drawn) |
+| `wurgate_shifter` | A Y YB VCC GND VNEG | current injected from VCC into a VNEG-domain mirror, resistor load, buffers; one for ON (DRV), one for the slew window (BST) (drawn) |
+| `wurgate_window` | ON WIN VCC GND | 800 kohm and 2.2 pF delay on ON rising, reset on ON falling, WIN = ON and not delayed ON |
+| `wurgate_tie` | S G ON VCC GND | 1.5 Mohm hold, W 60 pull-up, 1.15 pF coupling with the kick held near 2.7 V, three-diode gate clamp, ON-gated lock with a Widlar sink, one-shot, 10 pF S reservoir |
 | `wurgate_pump` | CLK ON VCC GND VNEG | clock gate, two-phase drive, 200 pF flying capacitor, 120 pF reservoir, park resistors |
 
 ## 2. Results
@@ -65,61 +76,83 @@ The ports of each block are given below.
 The table below gives the worst figure of each row of the specification over
 the corners tt (3.0 V, 27 C), ss_cold (2.0 V, -20 C), ss_hot (2.0 V, 85 C) and
 ff_hot (4.2 V, 85 C), with supply-dependent rows at 2.0 V and 4.2 V at every
-corner. Every figure is from the transistor schematic, made by
-`signoff run signoff/wurgate.toml`; the last column gives the command that
+corner, made by `signoff run signoff/wurgate.toml`. "Extracted core" means
+the transistor-level macro with the clamp, the driver and both shifters
+extracted from their layout (capacitance only) and the switch, tie, pump and
+window block from their schematics. The last column gives the command that
 makes that row's figure alone.
 
-| Row | Limit | Worst | Where | Status | Command |
-|---|---|---|---|---|---|
-| Pulse error into 1 kohm, 0.1 and 9 V, tt | 2 % | 0.43 % | tt | met | `signoff sim signoff/wurgate.toml pulse --corner tt` |
-| Pulse error into 1 kohm, 0.1 and 9 V | 2 % | 0.94 % | ff_hot, 4.2 V | met | `signoff sim signoff/wurgate.toml pulse --corner ff_hot` |
-| On-resistance at 30 mA, VCC 2.0 V | 10 ohm | 7.30 ohm | ss_hot | met | `signoff sim signoff/wurgate.toml ron --corner ss_hot` |
-| VGS, every 5 V device | 5.0 V | 4.78 V | ss_cold, 4.2 V | met | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
-| VGD, every 5 V device | 10.5 V | 8.81 V | ss_cold, 2.0 V | met | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
-| VDS, every 5 V device | 10.5 V | 9.18 V | ss_cold, 4.2 V | met | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
-| VGS, VGD, VDS with mismatch (20 samples each) | 5.0, 10.5, 10.5 V | 4.78, 8.62, 9.10 V | ss_cold and tt, 4.2 V | met | `signoff sim signoff/wurgate.toml clamp --corner ss_cold --samples 20` |
-| Wake-up at VIN 0.1 V | 2 us | 0.83 us | ss_hot, 2.0 V | met | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
-| Turn-off to 10 uA | 1 us | 0.34 us | ss_cold, 2.0 V | met | `signoff sim signoff/wurgate.toml pulse --corner ss_cold` |
-| Open-switch leakage, 9 V across | 2 uA | 4.75 uA | ff_hot | missed, out of reach | `signoff sim signoff/wurgate.toml leak --corner ff_hot` |
-| Idle VCC current | 100 nA | 9.8 nA | ff_hot | met | `signoff sim signoff/wurgate.toml idle --corner ff_hot` |
-| Active VCC current, 3.0 V | 0.6 mA | 0.21 mA | tt | met | `signoff sim signoff/wurgate.toml pulse --corner tt` |
-| Clamp settling after power-up, VIN 9 V | 2 us | 1.23 us | ss_hot, 2.0 V | met | `signoff sim signoff/wurgate.toml clamp --corner ss_hot` |
-| Clamp loop phase margin | 45 deg | 52.7 deg | ss_cold, 4.2 V | met | `signoff sim signoff/wurgate.toml loop --corner ss_cold` |
-| Model against transistors | 10 % | not built | | open | third release |
-| On-resistance, tt, 2.0 V (stretch) | 5 ohm | 6.00 ohm | tt | missed | `signoff sim signoff/wurgate.toml ron --corner tt` |
-| Wake-up (stretch) | 0.5 us | 0.83 us | ss_hot, 2.0 V | missed | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
+| Row | Limit | Worst | Where | Status | Source | Command |
+|---|---|---|---|---|---|---|
+| Pulse error into 1 kohm, 0.1 and 9 V, tt | 2 % | 0.48 % | tt | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner tt` |
+| Pulse error into 1 kohm, 0.1 and 9 V | 2 % | 0.88 % | ss_hot, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
+| On-resistance at 30 mA, VCC 2.0 V | 10 ohm | 8.66 ohm | ss_hot | met | extracted core | `signoff sim signoff/wurgate.toml ron --corner ss_hot` |
+| VGS, every 5 V device | 5.0 V | 4.78 V | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| VGD, every 5 V device | 10.5 V | 8.88 V | ff_hot, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ff_hot` |
+| VDS, every 5 V device | 10.5 V | 9.24 V | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| VGS, VGD, VDS with mismatch (20 samples each) | 5.0, 10.5, 10.5 V | 4.77, 8.68, 9.25 V | ss_cold and tt, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_cold --samples 20` |
+| Wake-up at VIN 0.1 V | 2 us | 0.89 us | ss_hot, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
+| Turn-off to 10 uA | 1 us | 0.36 us | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_cold` |
+| Open-switch leakage, 9 V across | 2 uA | 2.66 uA | ff_hot | missed, out of reach | extracted core | `signoff sim signoff/wurgate.toml leak --corner ff_hot` |
+| Idle VCC current | 100 nA | 10.8 nA | ff_hot | met | extracted core | `signoff sim signoff/wurgate.toml idle --corner ff_hot` |
+| Active VCC current, 3.0 V | 0.6 mA | 0.17 mA | tt | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner tt` |
+| Clamp settling after power-up, VIN 9 V | 2 us | 1.29 us | ss_hot, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_hot` |
+| Clamp loop phase margin | 45 deg | 64.6 deg | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml loop --corner ss_cold` |
+| Model against transistors | 10 % | not built | | open | model, not built | third release |
+| On-resistance, tt, 2.0 V (stretch) | 5 ohm | 7.08 ohm | tt | missed | extracted core | `signoff sim signoff/wurgate.toml ron --corner tt` |
+| Wake-up (stretch) | 0.5 us | 0.89 us | ss_hot, 2.0 V | missed | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
 
-The project adds the rows below for the wells, the junctions and the two cases
-of the second design review.
+The project adds the rows below for the wells, the junctions, the two cases
+of the second plan review and the stimulus current diverted while closed.
+They come from the same run.
 
-| Row | Limit | Worst | Where | Status | Command |
-|---|---|---|---|---|---|
-| Lowest n-well voltage | -0.3 V | -0.07 V | ss_cold, 4.2 V | met | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
-| n+ forward bias to its p-well | 0.3 V | 0.92 V | ss_cold, 2.0 V | missed | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
-| Reverse bias of any junction | 10.5 V | 9.18 V | ss_cold, 4.2 V | met | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
-| Switch error against VIN + 0.5 V through a 100 ns 0.1 to 9 V step, closed | 2 % | 1.16 % | ss_cold, 2.0 V | met | `signoff sim signoff/wurgate.toml pulse --corner ss_cold` |
-| VGS at start-up and closed VIN 0.5 to 2 V | 5.0 V | 4.77 V | ss_cold, 4.2 V | met | `signoff sim signoff/wurgate.toml clamp --corner ss_cold` |
+| Row | Limit | Worst | Where | Status | Source | Command |
+|---|---|---|---|---|---|---|
+| Lowest n-well voltage | -0.3 V | -0.16 V | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| n+ forward bias to its p-well | 0.3 V | 0.85 V | ss_cold, 2.0 V | missed | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| Reverse bias of any junction | 10.5 V | 9.24 V | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| Switch error against VIN + 0.5 V through a 100 ns 0.1 to 9 V step, closed | 2 % | 0.92 % | ss_hot, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
+| VGS at start-up and closed VIN 0.5 to 2 V | 5.0 V | 4.76 V | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_cold` |
+| Stimulus current leaving the IN to OUT path while closed | 50 uA | 41.4 uA | ff_hot, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ff_hot` |
 
-The two figures that set the switch width, on-resistance at ss_hot and
-leakage at ff_hot, are 7.30 ohm and 4.75 uA at 4 mm per device. The
-on-resistance budget (`make budget`) gives 8.7 ohm at ss, 85 C and VSG 1.95 V:
-6.5 ohm of channel, 0.6 ohm of drain extension, 0.8 ohm of wiring and 0.8 ohm
-from 27 C to 85 C. It puts the leakage at 3.9 uA at 8.5 V, of which 3.65 uA is
-drain junction leakage that grows with width alone, so no width meets both rows
-with this device (`doc/failures.md`, section 10).
+The drawn core is also judged block by block in `signoff/wurgate_core.toml`,
+each block alone on its own bench and extracted netlist. Its rows, from
+`signoff run signoff/wurgate_core.toml`, are below.
+
+| Row | Limit | Worst | Where | Status | Source | Command |
+|---|---|---|---|---|---|---|
+| VGS that the drawn clamp holds, start-up and settled, full pull-down current | 5.0 V | 4.43 V | ss_cold, 4.2 V | met | extracted block | `signoff sim signoff/wurgate_core.toml core_clamp --corner ss_cold` |
+| VDS of the drawn driver, G driven from 9 V to VNEG and back | 10.5 V | 9.19 V | ss_cold, 4.2 V | met | extracted block | `signoff sim signoff/wurgate_core.toml core_driver --corner ss_cold` |
+| VDS of the drawn level shifter, switching both ways | 10.5 V | 8.12 V | ff_hot, 4.2 V | met | extracted block | `signoff sim signoff/wurgate_core.toml core_shifter --corner ff_hot` |
+
+The two figures that set the switch size, on-resistance at ss_hot and
+leakage at ff_hot, are 8.66 ohm and 2.66 uA with W 4.4 mm and L 0.6 um per
+device. The leakage is gate-induced drain leakage (GIDL) of the blocking
+device. `make budget` reads it from that device's operating point at ff,
+85 C and 8.6 V from drain to gate: 2.48 uA of GIDL, 3 nA of impact
+ionization, 2 nA of subthreshold current and 17 pA of junction leakage. GIDL
+in the kit's model is 0.56 nA per um of width at L 0.6, twice that at L 0.5,
+and does not change with temperature or process (2.25 uA at tt and 27 C), so
+the leakage row is out of reach with this device (design failures,
+section 10). The same budget gives 10.0 ohm of on-resistance at ss, 85 C and
+the plan's 1.95 V VSG floor: 7.7 ohm of channel, 0.55 ohm of drain extension,
+0.8 ohm of wiring and 1.0 ohm from 27 C to 85 C. The macro reads less,
+because VSG there is about 2.1 V.
 
 The clamp settles at 3.3 V at tt, 3.8 to 3.9 V at ss_cold and 2.7 to 3.0 V at
 ff_hot with VIN at 9 V (`signoff sim signoff/wurgate.toml clamp --corner CORNER`,
-figure `vclamp`). With the copy path out of headroom near VIN 1 V the stack alone
-holds VSG at 4.39 V at ss_cold, 4.2 V.
+figure `vclamp`). The worst gate-source voltage of the macro, 4.78 V, is on
+the pump's bottom-plate switch on its first transfers at 4.2 V, not on the
+switch.
+
+About 0.3 nC of each pulse leaves the IN to OUT path during the slew window
+at VIN 0.1 V and 4.2 V, where the stack carries the whole slew current
+(`divert_slew_nc` of `pulse`, 0.29 nC at tt and 0.26 nC at ss_cold, 4.2 V),
+and a close after a high pulse pushes about 12 pC from S into OUT. Both come
+before the closed plateau that the diverted-current row judges.
 
 Figure 1 shows the on-resistance over the terminal level at 2.0 V and figure 2
 the pulses at tt. Both are drawn by `make plots` from the run above.
-
-CI (`bash .ci/run` in a fresh clone with an empty HOME) took 738 s on 8 cores.
-Single runs at ss_cold took 51 s of CPU for `pulse`, 46 s for `ron`, 46 s for
-`clamp` at 4.2 V and 166 s for `stress` (`ngspice -b run.sp` in each run's
-folder under `build/signoff/wurgate/spec`, one at a time).
 
 ![On-resistance at 2.0 V](doc/ron_vcc2.png)
 
@@ -128,11 +161,48 @@ folder under `build/signoff/wurgate/spec`, one at a time).
 The open rows, with their reasons, are listed in `signoff/pending`. The macro
 is not signed off while any of them stands.
 
-## 3. Use
+## 3. Drawn core
+
+The clamp loop, the driver and the level shifter are drawn by one Magic Tcl
+script each under `layout/`, from the kit's generated devices, and
+`make layout` writes their views under `build/layout`. The stack and its
+1:10 copy are interdigitated, every mirror is common-centroid or
+interdigitated with dummies, and every device at VNEG sits in an isolated
+p-well over deep n-well at VCC, the driver's cascode in a p-well of its own.
+All three pass the kit's DRC with no error and match their schematics in LVS
+(`signoff run signoff/wurgate_core.toml`). Their sizes are given below.
+
+| Block | Area | Size | Extracted wiring |
+|---|---|---|---|
+| `wurgate_clamp` | 25,025 um2 | 135.2 x 185.1 um | 2.40 pF, 1.29 pF of it S to GZ beside the 29 pF MIM |
+| `wurgate_driver` | 3,461 um2 | 122.7 x 28.2 um | 0.38 pF |
+| `wurgate_shifter` | 2,341 um2 | 67.8 x 34.5 um | 0.12 pF |
+
+The pictures are drawn by `make plots` (`wurgate/layout_png.py`).
+
+![Clamp layout](doc/layout_wurgate_clamp.png)
+
+![Driver layout](doc/layout_wurgate_driver.png)
+
+![Shifter layout](doc/layout_wurgate_shifter.png)
+
+## 4. Corner crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings that
+the specification's ranges allow (`make crossings`, configuration
+`crossings/crossings.toml`). The results, with no miss, are in
+`doc/crossings.md`.
+
+## 5. CI
+
+CI (`bash .ci/run` in a fresh clone with an empty HOME) runs the tests, draws
+the core and runs `signoff run` on both configurations in `signoff/`. CI_TIME
+
+## 6. Use
 
 Two commands set up a fresh machine and run the work. The first simulates the
-whole macro at typical (the main job); the second runs the tests and the whole
-sign-off, and is what `.ci/run` calls.
+whole macro at typical (the main job); the second runs the tests, draws the
+core and runs the whole sign-off, and is what `.ci/run` calls.
 
 ```
 make sim
@@ -140,23 +210,29 @@ make test
 ```
 
 `make bench BENCH=ron CORNER=ss_hot` runs one bench at one corner,
+`make layout` draws the core, `make crossings` runs the corner crossings,
 `make budget` prints the on-resistance budget and `make plots` redraws the
 figures in `doc/` from the last whole sign-off run.
 
 The project needs `signoff`, the sign-off tool installed on the machine
-(`signoff help`), together with ngspice and the SKY130 kit under `$PDK_ROOT`.
-`signoff run signoff/wurgate.toml` judges every bench at every corner against
-the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`, which CI prints; the design is then not signed off.
+(`signoff help`), together with ngspice, Magic, netgen, KLayout and the SKY130
+kit under `$PDK_ROOT`. `signoff run signoff/wurgate.toml` judges every bench
+of the macro at every corner against the specification, and
+`signoff run signoff/wurgate_core.toml` judges the drawn core (DRC, LVS,
+extraction and the block benches). Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`, which CI prints; the design is then not
+signed off.
 
-## 4. Files
+## 7. Files
 
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit per block |
-| `benches/` | ngspice testbenches: pulse, ron, stress, clamp, loop, leak, idle |
-| `wurgate/` | on-resistance budget, raw-file reader, stress measurement, plots |
+| `layout/` | one Magic Tcl script per drawn block |
+| `benches/` | ngspice testbenches: pulse, ron, stress, clamp, loop, leak, idle, and core_clamp, core_driver, core_shifter for the drawn blocks |
+| `wurgate/` | on-resistance budget, raw-file reader, stress measurement, plots, layout pictures |
 | `tests/` | tests of the Python code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
-| `signoff/` | sign-off configuration, the locked limits and the open items |
-| `doc/` | design review table, design failures, figures |
+| `signoff/` | sign-off configurations, the locked limits and the open items |
+| `crossings/` | configuration of the corner crossings, outside CI |
+| `doc/` | design review table, design failures, corner crossings, figures |

@@ -98,7 +98,7 @@ it was not kept.
 
 ## 10. Open-switch leakage out of reach
 
-`leak` at ff_hot gives 2.62 uA against the 2 uA limit. Nearly all of it is
+`leak` at ff_hot gives 2.66 uA against the 2 uA limit. Nearly all of it is
 gate-induced drain leakage (GIDL) of the blocking device, whose gate and body
 sit near S at about 8.6 V while its drain is at the low terminal. The budget
 (`make budget`) reads that device's own operating point (`igidl`, `isub`, `id`
@@ -145,20 +145,19 @@ The attempts recorded so far are listed below.
 | 1 | W 4000, L 0.5 | 4.75 uA | 7.29 ohm |
 | 2 | W 1700, L 0.5 | 2.02 uA | 15.16 ohm |
 | 3 | W 4000, L 1.0 | 3.48 uA | 13.87 ohm |
-| 4 | W 4400, L 0.6 | 2.62 uA | 9.04 ohm |
+| 4 | W 4400, L 0.6 | 2.66 uA | 8.66 ohm |
 
-The fourth attempt's figures come from
-`signoff sim signoff/wurgate.toml leak --corner ff_hot` and
-`signoff sim signoff/wurgate.toml ron --corner ss_hot`. With the earlier
-driver, whose pull-down held G at VNEG while closed, W 4000 at L 0.6 gave
-2.39 uA and 8.96 ohm. The present driver holds G through its hold mirror
-after the slew window, and at ss_hot, 2.0 V and VIN 0.1 V G settles at
--1.79 V, 0.18 V above VNEG, so VSG is 2.05 V where it was 2.21 V. W 4000 then
-gives 9.85 ohm and W 4200 gives 9.42 ohm, so the switch is W 4400, the
-narrowest that holds the row near 9 ohm. Its larger gate (2640 um2 per device
-against 2000 um2 for the first switch) leaves the wake-up at 0.89 us at
-ss_hot and 0.65 us at tt, the turn-off at 0.29 us and 0.24 us (all at 2.0 V),
-and the clamp loop's phase margin at 67.5 degrees (`loop`, ss_cold, 4.2 V).
+The fourth attempt's figures come from `signoff run signoff/wurgate.toml`
+(rows `leak` at ff_hot and `ron` at ss_hot, 2.0 V), with the core extracted.
+With the earlier driver, whose pull-down held G at VNEG while closed, W 4000
+at L 0.6 gave 2.39 uA and 8.96 ohm. The hold mirror as first built left G up
+to 0.18 V above VNEG after the 30 mA step of `ron` (section 14), which gave
+9.85 ohm at W 4000, so the switch was widened to W 4400 before the hold was
+mended. It stays at W 4400 for margin on the binding row. Its larger gate
+(2640 um2 per device against 2000 um2 for the first switch) needed a longer
+pulse from the tie's one-shot to turn off at ff_hot and 4.2 V (section 17),
+and leaves the wake-up at 0.89 us at ss_hot, 2.0 V, and the clamp loop's
+phase margin at 64.6 degrees at ss_cold, 4.2 V.
 
 Holding G below S while open does not close the gap. At 0.3 V below S a 4 mm
 pair at L 0.5 leaked 21 uA at ff_hot (scratch operating point). At 0.15 V
@@ -167,7 +166,8 @@ either row and depends on an untrimmed offset (Review of the first release,
 finding R12).
 
 The switch stays at W 4400, L 0.6, which keeps margin on the binding
-on-resistance row, and the leakage row stays open with its best figure.
+on-resistance row, and the leakage row stays open with its best figure,
+2.66 uA.
 
 ## 11. G below VNEG on a fast falling edge at 2.0 V
 
@@ -257,4 +257,16 @@ simulated, so it could no longer be caught. The patch now makes the same
 slip in the schematic and in the unit size of the layout's MIM array
 (3 um a side instead of 30), and `loop` reads 13 degrees at tt and 4.2 V
 with it.
+
+## 17. Switch left on after a 9 V pulse at ff_hot
+
+With the 4.4 mm switch at L 0.6, its gate holds about a third more charge than
+the first switch's. At ff_hot and 4.2 V the one-shot's 100 ns pulse lifted G
+only to 0.92 V below S after the 9 V pulse, and the switch went on carrying
+5 mA into the 1 kohm load until the 1.5 Mohm hold resistor caught up, so
+`pulse` found no turn-off (`signoff run signoff/wurgate.toml`, row
+`turn_off`). A GND-gated PMOS keeper and a resistor keeper on the driver's
+cascode source gave the same 0.92 V, so the driver was not the cause. The
+one-shot's end delay resistor went from 650 to 1000 um, which gives a pulse
+of about 150 ns at ff 85 C, and the turn-off there is now 0.25 us.
 
