@@ -1,0 +1,44 @@
+# wurgate corner crossings
+
+## 1. Crossings
+
+The sign-off corners pair slow transistors with cold and low supply, and fast
+ones with hot and high supply. The crossings below pair them the other ways
+that the specification's ranges allow, with the passives against the
+transistors. The fifth is the slowest pump start against the shortest slew
+window, a case of the review of the two-mode pull-down (finding F2).
+
+| Crossing | Process | VCC | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_4v2 | ss | 4.2 V | -20 C | low |
+| ff_hot_2v0 | ff | 2.0 V | 85 C | high |
+| ff_cold_2v0 | ff | 2.0 V | -20 C | typical |
+| ss_hot_2v0 | ss | 2.0 V | 85 C | low |
+| ss_hot_4v2 | ss | 4.2 V | 85 C | low |
+
+## 2. Results
+
+Each block's shortest bench was run once at each crossing, at the crossing's
+own supply: `pulse` for the switch, tie, pump, window block and shifters,
+`ron` for the switch, `loop` for the clamp loop, and the three benches of the
+drawn core on their extracted netlists. The table gives each row's figure,
+made by `make crossings` (`signoff run crossings/crossings.toml --only spec`).
+No row was missed and no block stopped working.
+
+| Row | Limit | ss_cold_4v2 | ff_hot_2v0 | ff_cold_2v0 | ss_hot_2v0 | ss_hot_4v2 |
+|---|---|---|---|---|---|---|
+| Pulse error (`function`) | at most 2 % | 0.38 | 0.79 | 0.59 | 0.86 | 0.60 |
+| Wake-up (`wake`) | at most 2 us | 0.43 | 0.81 | 0.55 | 0.73 | 0.59 |
+| Turn-off (`turn_off`) | at most 1 us | 0.12 | 0.26 | 0.24 | 0.23 | 0.14 |
+| Diverted current (`divert`) | at most 50 uA | 43.0 | 18.2 | 18.6 | 24.5 | 44.6 |
+| Step error (`edge_conduction`) | at most 2 % | 0.36 | 0.84 | 0.61 | 0.87 | 0.56 |
+| On-resistance at 30 mA (`ron`) | at most 10 ohm | 3.46 | 7.79 | 5.86 | 8.41 | 5.55 |
+| Phase margin (`stability`) | at least 45 deg | 64.7 | 94.0 | 88.3 | 96.5 | 76.9 |
+| Drawn clamp VGS (`core_clamp_vgs`) | at most 5 V | 4.45 | 2.80 | 3.62 | 3.17 | 3.79 |
+| Drawn driver VDS (`core_driver_vds`) | at most 10.5 V | 9.20 | 9.06 | 9.09 | 9.13 | 9.19 |
+| Drawn shifter VDS (`core_shifter_vds`) | at most 10.5 V | 7.80 | 3.98 | 3.78 | 4.00 | 8.04 |
+
+The diverted current comes closest to its limit at 4.2 V with low
+resistors, where the hold mirror's feed and the lock sink's Widlar resistor
+are smallest. The on-resistance row is written for VCC 2.0 V, so only its
+2.0 V crossings bear on it.
