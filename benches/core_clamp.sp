@@ -19,7 +19,8 @@ Rdrv    drv_s   drv 1k
 XSW     in  out g  s                   wurgate_switch
 XCL     s   g   pd vcc 0 vneg          wurgate_clamp
 
-* pull-down in place of the driver, kit devices as in its schematic
+* the driver's slew pull-down in its place, from kit devices, with a 1 Mohm
+* keeper on the cascode's source
 XMCAS   g   0   nc   nc   sky130_fd_pr__nfet_g5v0d10v5 W=100 L=0.5 ad=29   as=29   pd=200.58 ps=200.58
 XRNC    nc  0   0         sky130_fd_pr__res_high_po   W=0.35 L=1080
 XMPD    nc  pd  vneg vneg sky130_fd_pr__nfet_g5v0d10v5 W=5   L=1   ad=1.45 as=1.45 pd=10.58  ps=10.58

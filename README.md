@@ -145,9 +145,10 @@ figure `vclamp`). The worst gate-source voltage of the macro, 4.78 V, is on
 the pump's bottom-plate switch on its first transfers at 4.2 V, not on the
 switch.
 
-About 0.3 nC of each pulse leaves the IN to OUT path during the slew window
+Up to 0.35 nC of each pulse leaves the IN to OUT path during the slew window
 at VIN 0.1 V and 4.2 V, where the stack carries the whole slew current
-(`divert_slew_nc` of `pulse`, 0.29 nC at tt and 0.26 nC at ss_cold, 4.2 V),
+(`divert_slew_nc` of `pulse`, 0.30 nC at tt and 0.35 nC at ss_hot, 4.2 V,
+and under 0.1 nC at 2.0 V),
 and a close after a high pulse pushes about 12 pC from S into OUT. Both come
 before the closed plateau that the diverted-current row judges.
 
@@ -196,7 +197,14 @@ the specification's ranges allow (`make crossings`, configuration
 ## 5. CI
 
 CI (`bash .ci/run` in a fresh clone with an empty HOME) runs the tests, draws
-the core and runs `signoff run` on both configurations in `signoff/`. CI_TIME
+the core and runs `signoff run` on both configurations in `signoff/`. It took
+1652 s on 8 cores, above the 25 minutes aimed at. The macro's rows took
+1584 s of it, most of that in the 40 mismatch samples of `clamp` and the
+eight `stress` runs, about 190 s and 420 s each with eight runs at once. The
+core's DRC, LVS, extraction, block benches and planted fault took about
+70 s. `signoff run signoff/wurgate.toml` ends in `SIGNOFF OPEN` with the
+rows of section 2 that are missed, and `signoff run signoff/wurgate_core.toml`
+in `SIGNOFF PASS`.
 
 ## 6. Use
 

@@ -189,7 +189,8 @@ deck at ss_cold and 2.0 V.
 | 2 | slew and hold pull-down (section 13) | 0.89 V | |
 | 3 | NMOS from GND into NC in the cascode's p-well, gate on the hold mirror's diode, W 10 and W 40, L 1 | 0.86 V and 0.71 V | VSG at VIN 0.1 V, ss_hot, 2.0 V fell from 2.01 V to 1.86 V and 1.78 V |
 
-The row stays open with its best figure, 0.89 V. At 4.2 V the pump's
+The row stays open. With the core extracted, `signoff run
+signoff/wurgate.toml` reads 0.85 V at ss_cold and 2.0 V. At 4.2 V the pump's
 bottom-plate switch is forward biased by 0.30 V on its first transfers
 (section 9), which is also listed.
 
