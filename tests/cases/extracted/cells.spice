@@ -1,5 +1,5 @@
-* The cells of bench core_shifter
-* shifter_cut, extracted by Magic
+* Test case: part of the level shifter in the form that Magic's extraction
+* writes (flat, X devices, drain and source in no set order, wire capacitors)
 .subckt shifter_cut A Y YB VCC GND VNEG
 X0 VCC ab nr VCC sky130_fd_pr__pfet_g5v0d10v5 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5
 X1 GND A ab GND sky130_fd_pr__nfet_g5v0d10v5 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.5
