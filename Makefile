@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 BENCH   ?= pulse
 
-.PHONY: setup sim bench test pytest layout signoff crossings budget plots pending clean
+.PHONY: setup sim bench test pytest layout signoff crossings leak-temp pacing pacing-check budget plots pending clean
 
 # setup
 setup:
@@ -38,6 +38,32 @@ signoff:
 # corner crossings, outside CI
 crossings: layout
 	signoff run crossings/crossings.toml --only spec -j $(or $(JOBS),4) --out build/crossings
+
+# open-switch leakage at -20, 27 and 85 C, outside CI
+leak-temp: layout
+	signoff run sweeps/leak_temp.toml --only spec -j $(or $(JOBS),2) --out build/leak_temp
+
+# pacing trains through the model at typical, outside CI
+MODEL_PARAMS := build/signoff/wurgate.sim.model/spec/model/tt_vdd_2.0/model.json
+
+pacing: layout
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) -m wurgate.pacing --params $(MODEL_PARAMS)
+
+# one pacing phase at typical in transistors, outside CI, against the model
+# The run log lands in build/pacing/spec/pacing_pulse/tt/run.log. Every figure
+# is checked for in it, because only a failed measure fails the simulation.
+PACING_LOG     := build/pacing/spec/pacing_pulse/tt/run.log
+PACING_FIGURES := delivered_nc generator_nc diverted_nc battery_nc battery_plateau_ua settle_us off_us
+
+pacing-check: layout
+	signoff sim pacing/pacing.toml pacing_pulse --corner tt -j 1 --out build/pacing
+	@status=0; for figure in $(PACING_FIGURES); do \
+	  grep -Eq "^$$figure = [-+]?[0-9.]+(e[-+]?[0-9]+)?$$" $(PACING_LOG) \
+	    || { echo "no $$figure in $(PACING_LOG)"; status=1; }; \
+	done; grep -E "^[a-z_]+ = " $(PACING_LOG); [ $$status = 0 ] || exit 1
+	[ -f $(MODEL_PARAMS) ] || $(MAKE) pacing
+	$(PYTHON) -m wurgate.pacing --params $(MODEL_PARAMS) --check $(PACING_LOG)
 
 pending:
 	@echo "open items (signoff/pending):"
