@@ -185,8 +185,10 @@ at every corner. The findings keep their numbers from that review.
      - A close after a high pulse pushes about 12 pC from S into OUT,
        because S and its 10 pF stay near the last high level
      - note
-     - None in the circuit. The model's charge injection must include it
-     - the model's charge-injection figure, third release
+     - None in the circuit. The model's charge at a close adds half of what
+       S holds above VIN, with S discharged by its own leakage while open
+     - `model` bench at tt: two closes at 0.1 V, from rest and 1.5 us after
+       a 9 V pulse, differ by 39.6 pC in transistors and 54.4 pC in the model
 
 4. Review of the two-mode pull-down
 ===================================

@@ -150,6 +150,20 @@ def leak_sweep(leak_runs):
 # Figures
 # ============================================================================
 
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def finish(figure, axes, out_path, **legend):
+    axes.grid(alpha=0.3)
+    axes.legend(**legend)
+    figure.tight_layout()
+    figure.savefig(out_path)
+
+
 SWEEP = re.compile(r"^sweep level (\S+) V: transistors (\S+) ohm, model (\S+) ohm")
 
 
@@ -186,9 +200,7 @@ def model_wake(models, supplies=(2.0, 2.5, 3.0, 3.5, 4.2)):
 
 
 def plot_model_ron(runs, models, out_path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     grid = np.concatenate([np.linspace(0.1, 1.0, 19), np.linspace(1.1, 8.7, 39)])
@@ -204,19 +216,14 @@ def plot_model_ron(runs, models, out_path):
     axes.set_xlabel("lower terminal (V)")
     axes.set_ylabel("on-resistance at 30 mA (ohm)")
     axes.set_title("Model against transistors, VCC 2.0 V, core extracted", fontsize=10)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=6, ncol=2, loc="lower right")
-    figure.tight_layout()
-    figure.savefig(out_path)
+    finish(figure, axes, out_path, fontsize=6, ncol=2, loc="lower right")
 
 
 def plot_pacing(model, out_path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     from .model import ModelError
     from .pacing import TRAINS, VCC, train_figures
+
+    plt = pyplot()
     try:
         results = [train_figures(model, train, VCC) for train in TRAINS]
     except ModelError as error:
@@ -241,9 +248,7 @@ def plot_pacing(model, out_path):
 
 
 def plot_ron(runs, out_path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     found = 0
@@ -259,16 +264,11 @@ def plot_ron(runs, out_path):
     axes.set_xlabel("lower terminal (V)")
     axes.set_ylabel("on-resistance at 30 mA (ohm)")
     axes.set_title("On-resistance, VCC 2.0 V, core extracted")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=6, ncol=2)
-    figure.tight_layout()
-    figure.savefig(out_path)
+    finish(figure, axes, out_path, fontsize=6, ncol=2)
 
 
 def plot_pulse(runs, out_path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     time, vin, vout, ctrl = pulse_waves(runs / "pulse" / "tt" / "pulse.raw")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True,
@@ -288,9 +288,7 @@ def plot_pulse(runs, out_path):
 
 
 def plot_clamp(runs, out_path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     corners = corner_figures(runs, "clamp", "vclamp")
     samples = {corner: sample_figures(runs, "clamp", "vclamp", f"{corner}_vdd_4.2") for corner in SAMPLED}
@@ -317,16 +315,11 @@ def plot_clamp(runs, out_path):
     axes.set_ylim(low - 0.1 * (high - low), high + 0.1 * (high - low))
     axes.set_ylabel("clamp voltage VSG (V)")
     axes.set_title("Clamp voltage over corners and mismatch, VIN 9 V, core extracted", fontsize=10)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, loc="upper right")
-    figure.tight_layout()
-    figure.savefig(out_path)
+    finish(figure, axes, out_path, fontsize=7, loc="upper right")
 
 
 def plot_wake(runs, out_path, model=None):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     corners = corner_figures(runs, "pulse", "wake_us", optional={"tt": [3.0]})
 
@@ -347,16 +340,11 @@ def plot_wake(runs, out_path, model=None):
     axes.set_xlabel("VCC (V)")
     axes.set_ylabel("wake-up (us)")
     axes.set_title("Wake-up to twice the final on-resistance, VIN 0.1 V, core extracted", fontsize=10)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, ncol=2, loc="lower left")
-    figure.tight_layout()
-    figure.savefig(out_path)
+    finish(figure, axes, out_path, fontsize=7, ncol=2, loc="lower left")
 
 
 def plot_leak(leak_runs, out_path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     processes = leak_sweep(leak_runs)
 
@@ -371,10 +359,7 @@ def plot_leak(leak_runs, out_path):
     axes.set_ylabel("leakage, worse direction (uA)")
     axes.set_title("Open-switch leakage, 9 V across, core extracted\n"
                    "nearly all GIDL of the blocking device, weakly temperature dependent", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, loc="lower right")
-    figure.tight_layout()
-    figure.savefig(out_path)
+    finish(figure, axes, out_path, fontsize=7, loc="lower right")
 
 
 def main(argv=None):

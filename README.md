@@ -23,55 +23,16 @@ at 0 with no static current.
 
 The clamp loop, the driver and the level shifter are drawn in Magic from the
 kit's generated devices, DRC and LVS clean, and every figure of the macro is
-simulated with those three blocks extracted from their layout.
+simulated with those three blocks extracted from their layout. A Python model
+of the macro takes its parameters from block simulations at each corner and
+agrees with the transistors within 5.2 % on on-resistance over VIN at 2.0 V.
 
-## 1. Block diagram
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the block
+diagram, the pins, the electrical characteristics over corners, the main
+curves, the model, the pacing-train estimates, the use of two switches as a
+biphasic H-bridge and the drawn core.
 
-The macro is split into the blocks below, one SPICE subcircuit a file in
-`spice/`.
-
-```
-            IN o----------+------------------------------+----------o OUT
-                          |        wurgate_switch        |
-                          |   MA ]|---- S ----|[ MB      |
-                          |       |     |     |          |
-                          +-------+--- G ----+----------+
-                                  |     |
-        +-------------------------+     +-----------------------+
-        |  wurgate_tie                       wurgate_clamp       |
-        |  hold resistor, pulsed pull-up     diode stack S to G, |
-        |  one-shot, ON-gated lock           copy via GND, VCC   |
-        +------------^------------+          and VNEG mirrors    |
-                     |            |          +---------+---------+
-   CTRL o--+        ON            G                    | PD
-           |--[AND]--+            |                    |
-     EN o--+         |     +------+--------------------+-----+
-                     |     |  wurgate_driver                 |
-                     |     |  GND-gated cascode, slew        |
-                     |     |  pull-down, hold mirror         |
-                     |     +------^---------------^----------+
-                     |            | DRV           | BST (VNEG..GND)
-                     +---> wurgate_shifter        |
-                     |                            |
-                     +---> wurgate_window --> wurgate_shifter
-                     |     (slew window)
-    CLK o------------+---> wurgate_pump ----> VNEG = -VCC while ON
-```
-
-The ports of each block are given below.
-
-| Block | Ports | Contents |
-|---|---|---|
-| `wurgate` | IN OUT CTRL EN CLK VCC GND | top level; also holds the ON gate (CTRL and EN) that four blocks share, and the two shifters |
-| `wurgate_switch` | IN OUT G S | MA and MB, 4400/0.6 um each in 40 fingers, metal 4 wiring estimates |
-| `wurgate_clamp` | S G PD VCC GND VNEG | stack, cascoded 1:10 copy, GND diode, VCC and VNEG mirrors, 29 pF compensation (drawn) |
-| `wurgate_driver` | G PD DRV BST VNEG GND VCC | W 100 cascode in its own p-well, GND-gated PMOS keeper, W 5 slew pull-down with 200 kohm PD bias and two-diode limit, hold mirror with a clamped feed (drawn) |
-| `wurgate_shifter` | A Y YB VCC GND VNEG | current injected from VCC into a VNEG-domain mirror, resistor load, buffers; one for ON (DRV), one for the slew window (BST) (drawn) |
-| `wurgate_window` | ON WIN VCC GND | 800 kohm and 2.2 pF delay on ON rising, reset on ON falling, WIN = ON and not delayed ON |
-| `wurgate_tie` | S G ON VCC GND | 1.5 Mohm hold, W 60 pull-up, 1.15 pF coupling with the kick held near 2.7 V, three-diode gate clamp, ON-gated lock with a Widlar sink, one-shot, 10 pF S reservoir |
-| `wurgate_pump` | CLK ON VCC GND VNEG | clock gate, two-phase drive, 200 pF flying capacitor, 120 pF reservoir, park resistors |
-
-## 2. Results
+## 1. Results
 
 The table below gives the worst figure of each row of the specification over
 the corners tt (3.0 V, 27 C), ss_cold (2.0 V, -20 C), ss_hot (2.0 V, 85 C) and
@@ -98,13 +59,14 @@ makes that row's figure alone.
 | Active VCC current, 3.0 V | 0.6 mA | 0.17 mA | tt | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner tt` |
 | Clamp settling after power-up, VIN 9 V | 2 us | 1.29 us | ss_hot, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_hot` |
 | Clamp loop phase margin | 45 deg | 64.6 deg | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml loop --corner ss_cold` |
-| Model against transistors | 10 % | not built | | open | model, not built | third release |
+| Model against transistors, on-resistance over VIN | 10 % | 5.13 % | ff_hot, 2.0 V | met | model against extracted core | `signoff sim signoff/wurgate.toml model --corner ff_hot` |
 | On-resistance, tt, 2.0 V (stretch) | 5 ohm | 7.08 ohm | tt | missed | extracted core | `signoff sim signoff/wurgate.toml ron --corner tt` |
 | Wake-up (stretch) | 0.5 us | 0.89 us | ss_hot, 2.0 V | missed | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
 
 The project adds the rows below for the wells, the junctions, the two cases
-of the second plan review and the stimulus current diverted while closed.
-They come from the same run.
+of the second plan review, the stimulus current diverted while closed and the
+clamp budget of the plan, held on the model's clamp voltage. They come from
+the same run.
 
 | Row | Limit | Worst | Where | Status | Source | Command |
 |---|---|---|---|---|---|---|
@@ -114,16 +76,12 @@ They come from the same run.
 | Switch error against VIN + 0.5 V through a 100 ns 0.1 to 9 V step, closed | 2 % | 0.92 % | ss_hot, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
 | VGS at start-up and closed VIN 0.5 to 2 V | 5.0 V | 4.76 V | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_cold` |
 | Stimulus current leaving the IN to OUT path while closed | 50 uA | 41.4 uA | ff_hot, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ff_hot` |
+| Clamp voltage at VCC 2.0 V, at least | 2.5 V | 2.61 V | ff_hot | met | model | `signoff sim signoff/wurgate.toml model --corner ff_hot` |
+| Clamp voltage at VCC 4.2 V, at most | 4.4 V | 3.87 V | ss_cold | met | model | `signoff sim signoff/wurgate.toml model --corner ss_cold` |
 
 The drawn core is also judged block by block in `signoff/wurgate_core.toml`,
-each block alone on its own bench and extracted netlist. Its rows, from
-`signoff run signoff/wurgate_core.toml`, are below.
-
-| Row | Limit | Worst | Where | Status | Source | Command |
-|---|---|---|---|---|---|---|
-| VGS that the drawn clamp holds, start-up and settled, full pull-down current | 5.0 V | 4.43 V | ss_cold, 4.2 V | met | extracted block | `signoff sim signoff/wurgate_core.toml core_clamp --corner ss_cold` |
-| VDS of the drawn driver, G driven from 9 V to VNEG and back | 10.5 V | 9.19 V | ss_cold, 4.2 V | met | extracted block | `signoff sim signoff/wurgate_core.toml core_driver --corner ss_cold` |
-| VDS of the drawn level shifter, switching both ways | 10.5 V | 8.12 V | ff_hot, 4.2 V | met | extracted block | `signoff sim signoff/wurgate_core.toml core_shifter --corner ff_hot` |
+each block alone on its own bench and extracted netlist, and passes
+(`SIGNOFF PASS`; its rows are in section 9 of the datasheet).
 
 The two figures that set the switch size, on-resistance at ss_hot and
 leakage at ff_hot, are 8.66 ohm and 2.66 uA with W 4.4 mm and L 0.6 um per
@@ -132,69 +90,32 @@ device. `make budget` reads it from that device's operating point at ff,
 85 C and 8.6 V from drain to gate: 2.48 uA of GIDL, 3 nA of impact
 ionization, 2 nA of subthreshold current and 17 pA of junction leakage. GIDL
 in the kit's model is 0.56 nA per um of width at L 0.6, twice that at L 0.5,
-and does not change with temperature or process (2.25 uA at tt and 27 C), so
-the leakage row is out of reach with this device (design failures,
-section 10). The same budget gives 10.0 ohm of on-resistance at ss, 85 C and
+and the leakage changes little with process and temperature, from 1.97 uA at
+ss and -20 C to 2.66 uA at ff and 85 C (`make leak-temp`), so the leakage row
+is out of reach with this device (design failures, section 10). The same budget gives 10.0 ohm of on-resistance at ss, 85 C and
 the plan's 1.95 V VSG floor: 7.7 ohm of channel, 0.55 ohm of drain extension,
 0.8 ohm of wiring and 1.0 ohm from 27 C to 85 C. The macro reads less,
 because VSG there is about 2.1 V.
 
-The clamp settles at 3.3 V at tt, 3.8 to 3.9 V at ss_cold and 2.7 to 3.0 V at
-ff_hot with VIN at 9 V (`signoff sim signoff/wurgate.toml clamp --corner CORNER`,
-figure `vclamp`). The worst gate-source voltage of the macro, 4.78 V, is on
-the pump's bottom-plate switch on its first transfers at 4.2 V, not on the
-switch.
-
-Up to 0.35 nC of each pulse leaves the IN to OUT path during the slew window
-at VIN 0.1 V and 4.2 V, where the stack carries the whole slew current
-(`divert_slew_nc` of `pulse`, 0.30 nC at tt and 0.35 nC at ss_hot, 4.2 V,
-and under 0.1 nC at 2.0 V),
-and a close after a high pulse pushes about 12 pC from S into OUT. Both come
-before the closed plateau that the diverted-current row judges.
-
-Figure 1 shows the on-resistance over the terminal level at 2.0 V and figure 2
-the pulses at tt. Both are drawn by `make plots` from the run above.
-
-![On-resistance at 2.0 V](doc/ron_vcc2.png)
-
-![Pulses at tt](doc/pulse_tt.png)
+The clamp settles at 3.2 to 3.3 V at tt, 3.7 to 3.9 V at ss_cold and 2.6 to
+2.8 V at ff_hot with VIN at 9 V (`signoff sim signoff/wurgate.toml clamp
+--corner CORNER`, figure `vclamp`), and the model gives the same within
+0.4 %. The worst gate-source voltage of the macro, 4.78 V, is on the pump's
+bottom-plate switch on its first transfers at 4.2 V, not on the switch. The
+datasheet gives every figure over the corners, the charge diverted in the
+slew window and the charge injected at a close and an open.
 
 The open rows, with their reasons, are listed in `signoff/pending`. The macro
 is not signed off while any of them stands.
 
-## 3. Drawn core
-
-The clamp loop, the driver and the level shifter are drawn by one Magic Tcl
-script each under `layout/`, from the kit's generated devices, and
-`make layout` writes their views under `build/layout`. The stack and its
-1:10 copy are interdigitated, every mirror is common-centroid or
-interdigitated with dummies, and every device at VNEG sits in an isolated
-p-well over deep n-well at VCC, the driver's cascode in a p-well of its own.
-All three pass the kit's DRC with no error and match their schematics in LVS
-(`signoff run signoff/wurgate_core.toml`). Their sizes are given below.
-
-| Block | Area | Size | Extracted wiring |
-|---|---|---|---|
-| `wurgate_clamp` | 25,025 um2 | 135.2 x 185.1 um | 2.40 pF, 1.29 pF of it S to GZ beside the 29 pF MIM |
-| `wurgate_driver` | 3,461 um2 | 122.7 x 28.2 um | 0.38 pF |
-| `wurgate_shifter` | 2,341 um2 | 67.8 x 34.5 um | 0.12 pF |
-
-The pictures are drawn by `make plots` (`wurgate/layout_png.py`).
-
-![Clamp layout](doc/layout_wurgate_clamp.png)
-
-![Driver layout](doc/layout_wurgate_driver.png)
-
-![Shifter layout](doc/layout_wurgate_shifter.png)
-
-## 4. Corner crossings
+## 2. Corner crossings
 
 Each block's shortest bench was run once, outside CI, at the crossings that
 the specification's ranges allow (`make crossings`, configuration
 `crossings/crossings.toml`). The results, with no miss, are in
 `doc/crossings.md`.
 
-## 5. CI
+## 3. CI
 
 CI (`bash .ci/run` in a fresh clone with an empty HOME) runs the tests, draws
 the core and runs `signoff run` on both configurations in `signoff/`. It took
@@ -206,7 +127,7 @@ core's DRC, LVS, extraction, block benches and planted fault took about
 rows of section 2 that are missed, and `signoff run signoff/wurgate_core.toml`
 in `SIGNOFF PASS`.
 
-## 6. Use
+## 4. Use
 
 Two commands set up a fresh machine and run the work. The first simulates the
 whole macro at typical (the main job); the second runs the tests, draws the
@@ -220,7 +141,12 @@ make test
 `make bench BENCH=ron CORNER=ss_hot` runs one bench at one corner,
 `make layout` draws the core, `make crossings` runs the corner crossings,
 `make budget` prints the on-resistance budget and `make plots` redraws the
-figures in `doc/` from the last whole sign-off run.
+figures in `doc/` from the last whole sign-off run. Three targets run outside
+CI: `make pacing` runs the model bench at tt and the model over the pacing
+trains of the datasheet, `make pacing-check` simulates one pacing phase in
+transistors (about 13 minutes) and compares the model with it, and
+`make leak-temp` runs the leakage bench at -20, 27 and 85 C for the
+datasheet's figure 5.
 
 The project needs `signoff`, the sign-off tool installed on the machine
 (`signoff help`), together with ngspice, Magic, netgen, KLayout and the SKY130
@@ -232,15 +158,15 @@ extraction and the block benches). Only a run whose last line is
 failed is listed in `signoff/pending`, which CI prints; the design is then not
 signed off.
 
-## 7. Files
+## 5. Files
 
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit per block |
 | `layout/` | one Magic Tcl script per drawn block |
-| `benches/` | ngspice testbenches: pulse, ron, stress, clamp, loop, leak, idle, and core_clamp, core_driver, core_shifter for the drawn blocks |
-| `wurgate/` | on-resistance budget, raw-file reader, stress measurement, plots, layout pictures |
+| `benches/` | ngspice testbenches: pulse, ron, stress, clamp, loop, leak, idle, core_clamp, core_driver, core_shifter for the drawn blocks, and pacing_pulse; `benches/model/` holds the model's block decks and its transistor sweep |
+| `wurgate/` | model and pacing trains, on-resistance budget, raw-file reader, stress measurement, plots, layout pictures |
 | `tests/` | tests of the Python code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
-| `crossings/` | configuration of the corner crossings, outside CI |
-| `doc/` | design review table, design failures, corner crossings, figures |
+| `crossings/`, `sweeps/`, `pacing/` | configurations of the corner crossings, the leakage over temperature and the pacing phase, outside CI |
+| `doc/` | datasheet, design review table, design failures, corner crossings, figures |

@@ -271,3 +271,26 @@ cascode source gave the same 0.92 V, so the driver was not the cause. The
 one-shot's end delay resistor went from 650 to 1000 um, which gives a pulse
 of about 150 ns at ff 85 C, and the turn-off there is now 0.25 us.
 
+
+## 18. Transistor sweep of the model bench never settled
+
+The first transistor sweep stepped the lower terminal up from 0.1 V to
+8.7 V on one close, 0.5 us a step, and read VSG rising from 2.13 V to 3.13 V
+at tt and 2.0 V where the clamp holds it at 3.21 V. After the slew window
+only the hold mirror, about 9 uA, pulls G, and a rising S lifts G with it
+through the 29 pF compensation capacitor, so G recovers at about 0.1 V per
+microsecond. Stepping down instead settles wherever the clamp holds VSG,
+within 0.4 % of separate closes, but leaves G below VNEG on a junction where
+VNEG limits it. The sweep now steps down from 8.7 V to 2 V on one close and
+gives each level from 1.5 V down its own close (`benches/model/sweep.sp`).
+
+## 19. Model wake-up from the pump alone
+
+The first wake-up model took the time for the pump to pull VNEG, loaded with
+the gate, to the level that G needs, and gave 0.26 us at tt and 2.0 V against
+0.69 us from `pulse`. A probe of the whole macro showed G starting to fall
+only 0.19 us after CTRL, when VNEG was near -1.3 V, and then slewing at the
+pull-down's current. The cascode's gate is at GND, so the pull-down conducts
+only once VNEG is about a threshold below it. The model now takes that start
+level from the driver deck and adds the gate slew from a slew deck
+(0.65 us at tt and 2.0 V).

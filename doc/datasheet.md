@@ -1,0 +1,507 @@
+# wurgate datasheet
+
+wurgate is a self-protected stimulation switch macro for an implantable
+neurostimulator on SKY130. It connects a pulse generator (IN) to an electrode
+(OUT) at 0.1 to 9 V and up to 30 mA with at most 8.7 ohm, runs from a 2.0 to
+4.2 V battery (VCC) over -20 to 85 C, draws about 11 nA while idle at 85 C and
+is fully on within 0.9 us of CTRL. Its gate-source voltage is held under the
+5 V oxide rating at any stimulus level by a self-biased clamp loop, with no
+trim.
+
+Every figure below names its source: "extracted core" is the transistor-level
+macro with the clamp, the driver and both level shifters extracted from their
+layout and the switch, tie, pump and window from their schematics; "model" is
+the Python model of section 6, whose parameters come from block simulations
+at the same corner. Unless a command is named, figures come from
+`signoff run signoff/wurgate.toml`.
+
+## 1. Description
+
+The switch is two `pfet_g5v0d10v5` devices, MA and MB, of 4.4 mm and L 0.6 um
+in series, with their sources and n-wells joined at S, so no body diode
+conducts while it is open. When CTRL and EN are high, a clocked inverting
+charge pump makes VNEG = -VCC and a current-limited, cascoded pull-down drags
+the gate G toward VNEG. A stack of three diode-connected PMOS from S to G
+starts to conduct as VSG nears the clamp voltage. Its current is copied
+through the GND and VCC domains into a mirror that starves the pull-down, so
+VSG settles a fixed clamp voltage below S at any stimulus level. Where S is
+too low for that, G stops at VNEG and VSG is S + VCC.
+
+The strong pull-down is on only for a slew window of about 1.2 us after CTRL
+rises. A hold mirror of 9 to 19 uA then keeps G down, and the stack absorbs
+that small current where the clamp holds, so little of the stimulus leaves the
+IN to OUT path. When CTRL falls, the shifters release the pull-down, a
+one-shot fires a capacitively coupled pull-up that lifts G to S, and a
+1.5 Mohm resistor then holds VGS at 0 with no static current. The pump runs
+only while CTRL and EN are high, from the 10 MHz CLK.
+
+## 2. Block diagram
+
+The macro is split into the blocks below, one SPICE subcircuit a file in
+`spice/`.
+
+```
+            IN o----------+------------------------------+----------o OUT
+                          |        wurgate_switch        |
+                          |   MA ]|---- S ----|[ MB      |
+                          |       |     |     |          |
+                          +-------+--- G ----+----------+
+                                  |     |
+        +-------------------------+     +-----------------------+
+        |  wurgate_tie                       wurgate_clamp       |
+        |  hold resistor, pulsed pull-up     diode stack S to G, |
+        |  one-shot, ON-gated lock           copy via GND, VCC   |
+        +------------^------------+          and VNEG mirrors    |
+                     |            |          +---------+---------+
+   CTRL o--+        ON            G                    | PD
+           |--[AND]--+            |                    |
+     EN o--+         |     +------+--------------------+-----+
+                     |     |  wurgate_driver                 |
+                     |     |  GND-gated cascode, slew        |
+                     |     |  pull-down, hold mirror         |
+                     |     +------^---------------^----------+
+                     |            | DRV           | BST (VNEG..GND)
+                     +---> wurgate_shifter        |
+                     |                            |
+                     +---> wurgate_window --> wurgate_shifter
+                     |     (slew window)
+    CLK o------------+---> wurgate_pump ----> VNEG = -VCC while ON
+```
+
+The blocks and their ports are listed below.
+
+| Block | Ports | Contents |
+|---|---|---|
+| `wurgate` | IN OUT CTRL EN CLK VCC GND | top level; the ON gate (CTRL and EN) that four blocks share, and the two shifters |
+| `wurgate_switch` | IN OUT G S | MA and MB, 4400/0.6 um each in 40 fingers, metal 4 wiring estimates |
+| `wurgate_clamp` | S G PD VCC GND VNEG | stack, cascoded 1:10 copy, GND diode, VCC and VNEG mirrors, 29 pF compensation (drawn) |
+| `wurgate_driver` | G PD DRV BST VNEG GND VCC | W 100 cascode in its own p-well, GND-gated PMOS keeper, W 5 slew pull-down with 200 kohm PD bias and two-diode limit, hold mirror with a clamped feed (drawn) |
+| `wurgate_shifter` | A Y YB VCC GND VNEG | current injected from VCC into a VNEG-domain mirror, resistor load, buffers; one for ON (DRV), one for the slew window (BST) (drawn) |
+| `wurgate_window` | ON WIN VCC GND | 800 kohm and 2.2 pF delay on ON rising, reset on ON falling, WIN = ON and not delayed ON |
+| `wurgate_tie` | S G ON VCC GND | 1.5 Mohm hold, W 60 pull-up, 1.15 pF coupling, three-diode gate clamp, ON-gated lock with a Widlar sink, one-shot, 10 pF S reservoir |
+| `wurgate_pump` | CLK ON VCC GND VNEG | clock gate, two-phase drive, 200 pF flying capacitor, 120 pF reservoir |
+
+## 3. Pins
+
+The macro has seven pins. The logic inputs are VCC-level CMOS and are driven
+through 1 kohm in every testbench.
+
+| Pin | Type | Function |
+|---|---|---|
+| IN | analog, 0.1 to 9 V | pulse generator side of the switch |
+| OUT | analog, 0.1 to 9 V | electrode side of the switch |
+| CTRL | input | switch closed while high (and EN high) |
+| EN | input | enable; CTRL is ignored while EN is low |
+| CLK | input | pump clock, 10 MHz, needed only while CTRL is high |
+| VCC | supply | battery, 2.0 to 4.2 V |
+| GND | supply | ground and substrate |
+
+IN and OUT may be swapped. Either terminal may carry the current in either
+direction while closed, and the open switch blocks 9 V in either direction.
+
+## 4. Electrical characteristics
+
+The tables give the least, typical and greatest value of each figure over the
+corners tt (3.0 V, 27 C), ss_cold (2.0 V, -20 C), ss_hot (2.0 V, 85 C) and
+ff_hot (4.2 V, 85 C), with rows that depend on supply run at 2.0 V and 4.2 V
+at every corner. Typical is tt, at 3.0 V where the bench runs there and otherwise at the supply given beside the value. The command in the
+last column makes the figure at the corner where it is worst; each comes
+from the whole run `signoff run signoff/wurgate.toml` as well.
+
+### 4.1 Switch
+
+The switch figures below are taken with the electrode at 1 kohm and the
+generator at 10 ohm, or with 30 mA forced through the switch.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Source | Command |
+|---|---|---|---|---|---|---|---|
+| On-resistance | 30 mA either way, VIN 0.1 to 9 V, VCC 2.0 V | 6.71 | 7.08 | 8.66 | ohm | extracted core | `signoff sim signoff/wurgate.toml ron --corner ss_hot` |
+| On-resistance, model | 30 mA, VIN 0.1 to 9 V, VCC 2.0 V | 6.47 | 6.88 | 8.31 | ohm | model | `signoff sim signoff/wurgate.toml model --corner ss_hot` |
+| On-resistance on a pulse | 1 kohm at VIN 0.1 V, end of the pulse | 3.95 | 4.94 | 8.93 | ohm | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
+| Pulse error | (VIN - VOUT)/VIN into 1 kohm, VIN 0.1 and 9 V | 0.39 | 0.48 | 0.88 | % | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
+| Switch error during a step | 0.1 to 9 V in 100 ns while closed, against VIN + 0.5 V | 0.39 | 0.50 | 0.92 | % | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
+| Open-switch leakage | 9 V across either way, ff, 85 C, VCC 4.2 V | | | 2.66 | uA | extracted core | `signoff sim signoff/wurgate.toml leak --corner ff_hot` |
+| Open-switch leakage | 9 V across, -20 to 85 C, tt 3.0 V, ss 2.0 V, ff 4.2 V | 1.97 | 2.25 | 2.66 | uA | extracted core | `make leak-temp` |
+| Stimulus current diverted | IN current less OUT current, closed, VIN 0.1, 1.0 and 9 V | 17.0 | 28.9 | 41.4 | uA | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ff_hot` |
+| Charge diverted in the slew window | VIN 0.1 V, from CTRL to 2.2 us after it | 0.087 | 0.14 | 0.35 | nC | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
+| Charge into OUT at a close | IN = OUT = 0.1 V, VCC 2.0 V | -13.1 | -12.4 | -11.8 | pC | model | `signoff sim signoff/wurgate.toml model --corner ff_hot` |
+| Charge into OUT at an open | IN = OUT = 0.1 V, VCC 2.0 V | 9.8 | 10.8 | 11.9 | pC | model | `signoff sim signoff/wurgate.toml model --corner ff_hot` |
+| Charge into OUT at a close after a 9 V pulse | VIN 0.1 V, S still at 9 V, VCC 2.0 V | 45.8 | 51.6 | 57.4 | pC | model | `signoff sim signoff/wurgate.toml model --corner ss_cold` |
+| Noise density | closed, VIN 1.0 V, into 1 kohm, VCC 2.0 V | 0.25 | 0.28 | 0.35 | nV/rtHz | model (4kTR) | `signoff sim signoff/wurgate.toml model --corner ss_hot` |
+
+### 4.2 Timing
+
+The timing figures are read on the pulses of the `pulse` bench (electrode
+1 kohm, CTRL through 1 kohm, CLK at 10 MHz).
+
+| Parameter | Condition | Min | Typ | Max | Unit | Source | Command |
+|---|---|---|---|---|---|---|---|
+| Wake-up | CTRL rising to on-resistance within twice its final value, VIN 0.1 V | 0.52 | 0.54 | 0.89 | us | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
+| Wake-up, model | the same, VCC 2.0 V | 0.59 | 0.65 | 0.80 | us | model | `signoff sim signoff/wurgate.toml model --corner ss_hot` |
+| Turn-off | CTRL falling to switch current under 10 uA | 0.14 | 0.17 | 0.36 | us | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_cold` |
+| Clamp settling | VCC ramp with VIN at 9 V, then CTRL, to 5 % of the clamp voltage | 0.50 | 1.11 (2.0 V) | 1.29 | us | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_hot` |
+| Slew window | ON rising to the end of the strong pull-down, VCC 2.0 V | | 1.16 | | us | model deck `window` | `signoff sim signoff/wurgate.toml model --corner tt` |
+
+### 4.3 Clamp and device stress
+
+The clamp voltage is the gate-source voltage of the closed switch with VIN at
+9 V. The stress figures are the largest over every 5 V device, every state and
+every transient of the `stress` bench (open with 9 V across both ways, tissue
+swing while open, closes and opens at 0.1 V and 9 V, EN dropped during a
+pulse) and the start-up of the `clamp` bench.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Source | Command |
+|---|---|---|---|---|---|---|---|
+| Clamp voltage | VIN 9 V, VCC 2.0 V | 2.60 | 3.21 | 3.73 | V | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_cold` |
+| Clamp voltage | VIN 9 V, VCC 4.2 V | 2.75 | 3.35 | 3.86 | V | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_cold` |
+| Clamp voltage, model | VCC 2.0 V | 2.61 | 3.21 | 3.73 | V | model | `signoff sim signoff/wurgate.toml model --corner ss_cold` |
+| Clamp voltage, model | VCC 4.2 V | 2.76 | 3.35 | 3.87 | V | model | `signoff sim signoff/wurgate.toml model --corner ss_cold` |
+| Clamp voltage spread | mismatch, 20 samples, standard deviation, VCC 4.2 V, tt and ss_cold | | 3.2 | 3.2 | mV | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_cold --samples 20` |
+| VGS, any 5 V device | every state and transient | 3.44 | 4.68 (4.2 V) | 4.78 | V | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| VGS with mismatch | 20 samples each at tt and ss_cold, VCC 4.2 V | 4.66 | 4.69 | 4.77 | V | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_cold --samples 20` |
+| VGD, any 5 V device | every state and transient | 8.62 | 8.65 (4.2 V) | 8.88 | V | extracted core | `signoff sim signoff/wurgate.toml stress --corner ff_hot` |
+| VDS, any 5 V device | every state and transient | 9.06 | 9.14 (4.2 V) | 9.24 | V | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| Clamp loop phase margin | slew window, VIN 1, 5 and 9 V | 64.6 | 66.3 (4.2 V) | 95.7 | deg | extracted core | `signoff sim signoff/wurgate.toml loop --corner ss_cold` |
+
+### 4.4 Supply
+
+| Parameter | Condition | Min | Typ | Max | Unit | Source | Command |
+|---|---|---|---|---|---|---|---|
+| Idle VCC current | CTRL low, CLK running, ff, 85 C, 4.2 V | | | 10.8 | nA | extracted core | `signoff sim signoff/wurgate.toml idle --corner ff_hot` |
+| Idle VCC current, model bench | CTRL low, CLK running, VCC 2.0 V | 4.2 | 5.4 | 12.2 | nA | extracted core (model bench) | `signoff sim signoff/wurgate.toml model --corner ff_hot` |
+| Active VCC current | closed plateau, VCC 3.0 V | | 0.165 | | mA | extracted core | `signoff sim signoff/wurgate.toml pulse --corner tt` |
+| Active VCC current | closed plateau, VCC 2.0 V and 4.2 V | 0.092 | | 0.340 | mA | extracted core | `signoff sim signoff/wurgate.toml pulse --corner tt` |
+| VNEG on a closed plateau, model | VCC 2.0 V | -1.979 | -1.975 | -1.968 | V | model | `signoff sim signoff/wurgate.toml model --corner ff_hot` |
+
+## 5. Typical curves
+
+The figures below are drawn by `make plots` from the last whole sign-off run
+(`build/signoff/wurgate`) and, for figure 5, from `make leak-temp`.
+
+Figure 1 shows the on-resistance over the lower terminal's level at 2.0 V at
+every corner, both directions.
+
+![Figure 1. On-resistance at VCC 2.0 V](ron_vcc2.png)
+
+Figure 2 shows the model against the transistors over the same range
+(section 6.3).
+
+![Figure 2. Model against transistors](model_ron.png)
+
+Figure 3 shows pulses at 0.1, 1.0 and 9 V into 1 kohm at tt.
+
+![Figure 3. Pulses at tt](pulse_tt.png)
+
+Figure 4 shows the clamp voltage at VIN 9 V over corners and supplies, with
+the spread of 20 mismatch samples at tt and ss_cold, 4.2 V.
+
+![Figure 4. Clamp voltage](clamp_corners.png)
+
+Figure 5 shows the open-switch leakage against temperature. Nearly all of it
+is GIDL of the blocking device, so it changes little with temperature and
+process: it rises by about a quarter from -20 C to 85 C.
+
+![Figure 5. Leakage against temperature](leak_temp.png)
+
+Figure 6 shows the wake-up against VCC, with the model's as dashed lines. At
+4.2 V the bench reads more than the model. The bench takes the on-resistance
+from the IN to OUT drop at 0.1 mA, which settles after the gate: at tt and
+4.2 V, VSG passes the 1.77 V that gives twice the final on-resistance
+0.30 us after CTRL, but the reading reaches twice its final value only at
+0.55 us, when VSG is already 3.46 V (the `pulse` deck at tt, 4.2 V, with VSG
+and that reading measured on the first pulse). The model gives the gate's
+time, 0.31 us there.
+
+![Figure 6. Wake-up against VCC](wake_vcc.png)
+
+Figure 7 shows the average battery current of the two pacing trains of
+section 7, from the model at tt and 3.0 V.
+
+![Figure 7. Battery current over pacing trains](pacing_battery.png)
+
+## 6. Model
+
+`wurgate/model.py` models the macro at one process corner from the block
+simulations in `benches/model/`, which the `model` bench runs through the
+sign-off's header and netlist at that corner, so the clamp and the driver are
+taken from their layout there too. The bench then runs the whole macro in
+transistors over VIN at VCC 2.0 V and prints the model's worst relative
+difference from it as `ron_error_pct`, the figure of the locked `model` row.
+Nothing is kept between runs; the parameters of each run are written to
+`model.json` in its folder.
+
+### 6.1 Equations
+
+The gate-source voltage is the clamp's, or S down to VNEG where the copy path
+runs out of headroom:
+
+    VSG     = min(Vclamp, S - VNEG - Rfloor * VSG / Rtie)
+    Vclamp  : Iref * 10^((V - Vref) / slope) + V / Rtie = Ihold(VCC)
+    VNEG    = -(VCC - dV0(VCC) - Rpump * Ineg)
+    Ineg    = Idrv(VCC) + kneg * Istack
+
+The on-resistance is the channel of both devices at that VSG, the drain
+extensions and the wiring, each with its temperature term, and S sits half
+the drop above the lower terminal (solved by iteration):
+
+    Ron     = a(T) / (VSG - Vt(T)) + Rseries(T)
+    a(T)    = a0 * (T / T0)^m          Vt(T) = Vt0 + kvt * (T - T0)
+    Rseries(T) = Rs0 * (1 + alpha * (T - T0))
+    S       = VIN + I * Ron / 2
+
+The wake-up is the pump's start to the level at which the pull-down conducts,
+then the gate slew to the VSG that gives twice the final on-resistance. The
+charge into OUT at a close is the gate's share, from the charge deck, plus
+half of what S still holds above VIN from an earlier, higher pulse (design
+review R15), because both devices carry the same current while they are
+saturated. S loses that charge to its own leakage while open:
+
+    twake   = tpump(Vstart / VCC, VCC) + tslew(VSG2x, VCC)
+    Qclose  = Qgate_out(VSG) + 0.5 * CS * (Sbefore - VIN)
+    Sbefore = max(VIN, Vprev - IS * tgap / CS)
+
+The stimulus current that leaves S while closed (`divert_ua` of `pulse`) is
+the current through the stack and the tie's hold resistor, which the hold
+mirror caps, plus the copy path and the tie's lock sink. The battery current
+on a closed plateau is the pump's own, the pump's load and the clamp's VCC
+mirror. The noise is 4kTR of the closed switch against the electrode:
+
+    Idivert = min(Istack + VSG / Rtie, Ihold) + kcopy * Istack + Ilock(S)
+    Ivcc    = Ipump0(VCC) + kpump * Ineg + kvcc * Istack
+    en      = sqrt(4kT * Ron * RL / (Ron + RL))
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise is this estimate, checked against a `.noise` run of
+the closed switch at tt alone (`benches/model/noise.sp`). The pump's own
+noise and the clock's are not included.
+
+### 6.2 Parameters
+
+Each parameter is measured once, by the deck named beside it. The values are
+those of tt (27 C), from the `model` bench's `model.json`.
+
+| Parameter | Symbol | tt value | Deck |
+|---|---|---|---|
+| Channel coefficient, both devices | a0 | 5.484 ohm V | switch |
+| Effective threshold at 30 mA | Vt0 | 1.023 V | switch |
+| Series resistance, extensions and wiring | Rs0 | 2.085 ohm | switch |
+| Metal wiring, part of Rs0 | Rw | 0.686 ohm | switch |
+| Mobility exponent | m | 1.52 | switch, two temperatures |
+| Threshold temperature slope | kvt | -2.41 mV/K | switch, two temperatures |
+| Series temperature coefficient | alpha | 1.48e-3 /K | switch, two temperatures |
+| Stack voltage at 10 uA | Vref | 3.268 V | clamp |
+| Stack slope | slope | 398 mV per decade | clamp |
+| Stack voltage temperature slope | | -7.56 mV/K | clamp, two temperatures |
+| Copy current over stack current | kcopy | 0.137 | clamp |
+| Clamp VCC current over stack current | kvcc | 0.280 | clamp |
+| Clamp VNEG current over stack current | kneg | 0.439 | clamp |
+| Compensation and stack, G to S | CGS | 30.8 pF | clamp, admittance at 1 MHz |
+| Hold current, VCC 2.0 / 4.2 V | Ihold | 9.3 / 18.5 uA | driver |
+| Slew current, VCC 2.0 / 4.2 V | Islew | 233 / 386 uA | driver |
+| Driver current into VNEG in hold, VCC 2.0 / 4.2 V | Idrv | 18.7 / 65.4 uA | driver |
+| G above VNEG per ampere in hold | Rfloor | 7.54 kohm | driver |
+| VNEG where the pull-down reaches half its current | Vstart | -1.50 V | driver |
+| Tie hold resistor | Rtie | 1.493 Mohm | tie |
+| Lock sink from S, at S 1 / 9 V | Ilock | 3.65 / 9.99 uA | tie |
+| Pump drop unloaded, VCC 2.0 / 4.2 V | dV0 | 8.4 / 24.9 mV | pump |
+| Pump output resistance | Rpump | 713 ohm | pump |
+| Pump supply current unloaded, VCC 2.0 / 4.2 V | Ipump0 | 57.8 / 168.3 uA | pump |
+| Supply current per ampere of VNEG load | kpump | 0.991 | pump |
+| Pump start to half of VCC, VCC 2.0 / 4.2 V, 44 pF gate load | tpump | 199 / 154 ns | pump |
+| Gate slew to VSG 1.5 V, VCC 2.0 / 4.2 V | tslew | 285 / 162 ns | slew |
+| Slew window, VCC 2.0 / 4.2 V | | 1.16 / 1.15 us | window |
+| Gate charge at VSG 3.0 V | | 40.2 pC | charge |
+| Charge into OUT while the gate falls to VSG 3.0 V | Qgate_out | -20.1 pC | charge |
+| S capacitance, open | CS | 14.4 pF | open |
+| S leakage at 9 V, open, IN = OUT = 0.1 V | IS | 7.10 uA | open |
+
+### 6.3 Agreement
+
+The table below compares the model with the transistor-level macro on the
+model bench's VIN sweep at VCC 2.0 V (the lower terminal held at each level,
+30 mA pushed in at the other, clamp-limited levels read on one close stepping
+down from 8.7 V and the others each on a fresh close). The row limit is 10 %.
+
+| Lower terminal | tt transistors | tt model | ss_cold transistors | ss_cold model | ss_hot transistors | ss_hot model | ff_hot transistors | ff_hot model |
+|---|---|---|---|---|---|---|---|---|
+| 8.73 V | 4.57 | 4.59 (+0.5 %) | 3.72 | 3.75 (+0.8 %) | 6.02 | 6.10 (+1.3 %) | 6.04 | 6.03 (-0.2 %) |
+| 6.03 V | 4.60 | 4.59 (-0.1 %) | 3.73 | 3.75 (+0.3 %) | 6.07 | 6.10 (+0.5 %) | 6.08 | 6.03 (-0.8 %) |
+| 4.03 V | 4.61 | 4.59 (-0.4 %) | 3.74 | 3.75 (+0.1 %) | 6.11 | 6.10 (-0.1 %) | 6.10 | 6.03 (-1.1 %) |
+| 3.03 V | 4.62 | 4.59 (-0.6 %) | 3.75 | 3.75 (-0.1 %) | 6.12 | 6.10 (-0.4 %) | 6.10 | 6.03 (-1.1 %) |
+| 2.03 V | 4.62 | 4.59 (-0.7 %) | 3.75 | 3.75 (-0.2 %) | 6.14 | 6.10 (-0.6 %) | 6.09 | 6.03 (-1.1 %) |
+| 1.53 V | 4.53 | 4.59 (+1.4 %) | 3.92 | 3.87 (-1.3 %) | 5.88 | 6.10 (+3.8 %) | 5.91 | 6.03 (+2.0 %) |
+| 1.03 V | 4.91 | 4.78 (-2.6 %) | 4.44 | 4.35 (-2.1 %) | 6.07 | 6.10 (+0.5 %) | 5.93 | 6.03 (+1.6 %) |
+| 0.53 V | 5.80 | 5.62 (-3.2 %) | 5.33 | 5.15 (-3.4 %) | 7.03 | 6.86 (-2.5 %) | 6.44 | 6.11 (-5.1 %) |
+| 0.13 V | 7.06 | 6.76 (-4.2 %) | 6.64 | 6.34 (-4.5 %) | 8.40 | 8.18 (-2.6 %) | 7.52 | 7.22 (-4.0 %) |
+
+The worst differences, `ron_error_pct`, are 4.18 % at tt, 4.50 % at ss_cold,
+3.83 % at ss_hot and 5.13 % at ff_hot, all in ohm at 30 mA. The model reads
+low at the lowest levels, where G has not yet settled on its floor above VNEG
+when the sweep reads it, 1.85 us into the close; the model takes the settled
+floor, about 11 mV above VNEG at tt.
+
+The model's other figures were compared once with transistor runs, as listed
+below. These comparisons gate nothing.
+
+| Figure | Condition | Model | Transistors | Transistor source |
+|---|---|---|---|---|
+| Clamp voltage | VIN 9 V, VCC 2.0 V, tt / ss_cold / ss_hot / ff_hot | 3.210 / 3.726 / 2.932 / 2.609 V | 3.210 / 3.734 / 2.945 / 2.598 V | `clamp` bench, `vclamp` |
+| Clamp voltage | VIN 9 V, VCC 4.2 V, tt / ss_cold / ss_hot / ff_hot | 3.352 / 3.868 / 3.093 / 2.758 V | 3.346 / 3.862 / 3.089 / 2.751 V | `clamp` bench, `vclamp` |
+| Diverted current | worst of VIN 0.1, 1.0 and 9 V, VCC 2.0 V, tt / ss_cold / ss_hot / ff_hot | 20.3 / 17.3 / 18.9 / 24.7 uA | 19.8 / 17.0 / 18.7 / 24.0 uA | `pulse` bench, `divert_ua` |
+| Wake-up | VIN 0.1 V, VCC 2.0 V, tt / ss_cold / ss_hot / ff_hot | 0.65 / 0.71 / 0.80 / 0.59 us | 0.69 / 0.70 / 0.89 / 0.69 us | `pulse` bench, `wake_us` |
+| Active VCC current | closed, VCC 2.0 V, tt | 76 uA | 97 uA | `pulse` bench, `active_ma` |
+| Active VCC current | closed, VCC 3.0 V, tt | 148 uA | 165 uA | `pulse` bench, `active_ma` |
+| Noise density | closed, VIN 1.0 V, 1 kohm, 10 kHz, tt | 0.285 nV/rtHz | 0.265 nV/rtHz | `model` bench, `.noise` of the switch at the model's VSG |
+| Extra charge into OUT at a close after a 9 V pulse | VIN 0.1 V, 1.5 us after the open, VCC 2.0 V, tt | 54.4 pC | 39.6 pC | `model` bench, `benches/model/injection.sp` |
+
+The model's clamp voltage agrees within 0.4 %, because the clamp is a stack
+of thresholds that the clamp deck measures directly. The wake-up at 4.2 V is
+discussed with figure 6. The active current of the model leaves out the
+shifters, the window and the tie's bias, which none of the block decks holds.
+The extra charge after a high pulse (design review R15) is the difference of
+two closes at 0.1 V on the same deck, one from rest and one 1.5 us after a
+9 V pulse, with S measured just before the second; the model's even split of
+S's charge between IN and OUT reads 37 % high.
+
+## 7. Pacing trains
+
+`make pacing` runs the `model` bench at tt and then the model over two pacing
+trains at VCC 3.0 V into a 1 kohm electrode (`wurgate/pacing.py`). CTRL rises
+2 us, the wake-up limit, ahead of each phase and falls 1 us after it. The
+trains are listed below.
+
+| Train | Phases | Switches | Generator |
+|---|---|---|---|
+| A | biphasic, 3 mA, 100 us a phase, 130 Hz | two, one a phase (section 8) | current |
+| B | 5 V, 0.5 ms, 1 Hz | one | voltage, 10 ohm |
+
+The model gives the figures below for one phase and the battery current
+averaged over the train, split into the idle current, the pump (its own
+losses and the bias currents it carries), the gate drive (gate charge and
+the slew window) and the diverted stimulus current that the pump carries
+into VNEG.
+
+| Figure | Train A | Train B | Unit |
+|---|---|---|---|
+| Electrode level | 3.00 | 4.93 | V |
+| On-resistance | 4.48 | 4.48 | ohm |
+| Electrode charge set by the generator a phase | 300.0 | 2464.3 | nC |
+| Delivered charge a phase | 297.7 | 2464.2 | nC |
+| Diverted from the stimulus a phase | 2.34 | 11.90 | nC |
+| Injected at the close and the open | -1.7 | -1.7 | pC |
+| Battery current, idle | 0.011 | 0.005 | uA |
+| Battery current, pump | 3.75 | 0.070 | uA |
+| Battery current, gate drive | 0.076 | 0.0003 | uA |
+| Battery current, diverted | 0.40 | 0.007 | uA |
+| Battery current, total | 4.23 | 0.084 | uA |
+
+The battery current is dominated by the pump while a switch is closed, so it
+scales with the time closed: 206 us a period for train A. In train B the
+voltage generator supplies the diverted current on top of the electrode's,
+so the electrode's charge is not reduced by it.
+
+One phase of train A was simulated in transistors at tt, 3.0 V with its wake
+and turn-off (`make pacing-check`, configuration `pacing/pacing.toml`, bench
+`benches/pacing_pulse.sp`, about 13 minutes on one core). CTRL is high from
+1.0 to 104 us and the 3 mA generator, with 1 us edges, from 3 to 103 us. The
+model takes the same timing at the half-height points of the edges: CTRL
+2.5 us ahead of 99 us of 3 mA, and 3 us of idle after CTRL falls.
+
+The figures are compared below, in nC and uA.
+
+| Figure | Model | Transistors | Difference |
+|---|---|---|---|
+| Generator charge | 297.0 nC | 296.7 nC | +0.1 % |
+| Delivered charge | 294.7 nC | 294.1 nC | +0.2 % |
+| Battery charge, CTRL rising to 3 us after it falls | 16.2 nC | 17.8 nC | -8.5 % |
+| Battery current on the plateau | 155 uA | 162 uA | -4.3 % |
+
+The transistor run also gives 2.6 nC diverted from the generator, of which
+0.13 nC is drawn from the electrode before the phase, while G slews and IN
+has only the generator's 1 Mohm to ground, and a turn-off of 0.37 us.
+
+The model's battery charge leaves out the shifters, the window and the tie's
+bias, which none of its block decks holds, and so reads low.
+
+## 8. Application: biphasic H-bridge
+
+Two macros make a biphasic stage with one stimulation electrode (E) and a
+return electrode held at a fixed level VR inside the 0.1 to 9 V range, for
+example 4.5 V. Switch A connects a current source to E, switch B a current
+sink. The cathodic phase closes B, so the sink draws the phase current from
+VR through the tissue; the anodic phase closes A, so the source returns it.
+With a 1 kohm electrode and 3 mA, E swings between 1.5 V and 7.5 V, and the
+open switch of the other arm blocks the difference in either direction.
+
+```
+      current source o---[ wurgate A ]---+
+                                         |
+                                         +---o E  ~~ tissue ~~  o VR
+                                         |
+      current sink   o---[ wurgate B ]---+
+```
+
+The timing rules follow from the rows of section 4. Each switch's CTRL must
+rise at least 2 us (the wake-up limit) before its phase current starts, and
+fall at the end of the phase. The two CTRL inputs must never be high
+together, and the second phase's CTRL may rise only 1 us (the turn-off limit)
+after the first phase's falls, so the interphase gap is at least 1 us. The
+generator's compliance must allow for the switch's drop, at most 0.03 V at
+3 mA. While a switch is closed, 17 to 41 uA of the phase current leaves
+through its gate circuit (section 4.1), so a current-mode phase of 3 mA
+delivers 0.6 to 1.4 % less charge than the generator's setting, 0.8 % at tt
+and 3.0 V (section 7). Charge balance is set by the generator: the switch adds
+at most the injection of section 6, a few pC a phase.
+
+## 9. Drawn core
+
+The clamp loop, the driver and the level shifter are drawn by one Magic Tcl
+script each under `layout/`, from the kit's generated devices, and
+`make layout` writes their views under `build/layout`. The stack and its
+1:10 copy are interdigitated, every mirror is common-centroid or
+interdigitated with dummies, and every device at VNEG sits in an isolated
+p-well over deep n-well at VCC, the driver's cascode in a p-well of its own.
+All three pass the kit's DRC with no error and match their schematics in LVS
+(`signoff run signoff/wurgate_core.toml`). Their sizes are given below.
+
+| Block | Area | Size | Extracted wiring |
+|---|---|---|---|
+| `wurgate_clamp` | 25,025 um2 | 135.2 x 185.1 um | 2.40 pF, 1.29 pF of it S to GZ beside the 29 pF MIM |
+| `wurgate_driver` | 3,461 um2 | 122.7 x 28.2 um | 0.38 pF |
+| `wurgate_shifter` | 2,341 um2 | 67.8 x 34.5 um | 0.12 pF |
+
+Each drawn block is also simulated alone from its extracted netlist, with the
+results below (`signoff run signoff/wurgate_core.toml`).
+
+| Row | Limit | Worst | Where | Source | Command |
+|---|---|---|---|---|---|
+| VGS that the drawn clamp holds, start-up and settled, full pull-down current | 5.0 V | 4.43 V | ss_cold, 4.2 V | extracted block | `signoff sim signoff/wurgate_core.toml core_clamp --corner ss_cold` |
+| VDS of the drawn driver, G driven from 9 V to VNEG and back | 10.5 V | 9.19 V | ss_cold, 4.2 V | extracted block | `signoff sim signoff/wurgate_core.toml core_driver --corner ss_cold` |
+| VDS of the drawn level shifter, switching both ways | 10.5 V | 8.12 V | ff_hot, 4.2 V | extracted block | `signoff sim signoff/wurgate_core.toml core_shifter --corner ff_hot` |
+
+The pictures are drawn by `make plots` (`wurgate/layout_png.py`).
+
+![Figure 8. Clamp layout](layout_wurgate_clamp.png)
+
+![Figure 9. Driver layout](layout_wurgate_driver.png)
+
+![Figure 10. Shifter layout](layout_wurgate_shifter.png)
+
+## 10. Unmet rows
+
+Two binding rows are not met, and the two stretch rows are missed. They are
+listed below with their best figure, from `signoff run signoff/wurgate.toml`,
+and stand in `signoff/pending`, which CI prints.
+
+| Row | Limit | Best figure | Where | Reason |
+|---|---|---|---|---|
+| Open-switch leakage (binding) | 2 uA | 2.66 uA | ff_hot | Out of reach with this device. Nearly all of it is GIDL of the blocking device, 0.56 nA per um of width at L 0.6 um and 8.6 V from drain to gate in the kit's model, and a pair inside the 10 ohm on-resistance row with its 0.7 ohm of wiring leaks at least 2.16 uA. Four attempts are recorded in the design failures, section 10. |
+| n+ forward bias to its p-well (project) | 0.3 V | 0.85 V | ss_cold, 2.0 V | A 9 V to 0.1 V generator step in 100 ns with the switch closed carries G below VNEG, and the pull-down's drain junction conducts that charge back. At 4.2 V the worst is 0.30 V on the pump's bottom-plate switch at its first transfers. Three attempts are recorded in the design failures, section 11. |
+| On-resistance, tt, 2.0 V (stretch) | 5 ohm | 7.08 ohm | tt | The switch width is set by the leakage; 5 ohm would need about twice the width and twice the leakage. |
+| Wake-up (stretch) | 0.5 us | 0.89 us | ss_hot, 2.0 V | The pump must first take VNEG to about -1.5 V before the pull-down conducts, and the slew of 70 pF at 0.23 mA follows. |
+
+The `leak` row carries the three recorded attempts and the analysis in its
+`out_of_reach` entry of the locked limits. The sign-off tool (1.6c) reads
+each of those entries as a file name and reports
+"error leak: out_of_reach of leak: there is no file ..."; the row is still
+printed as open with its figure, and the verdict is `SIGNOFF OPEN`.
