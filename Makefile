@@ -3,13 +3,14 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
+comma   := ,
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/wurgate.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 BENCH   ?= pulse
 
-.PHONY: setup sim bench test pytest layout signoff crossings leak-temp pacing pacing-check budget plots pending clean
+.PHONY: setup sim bench test pytest layout signoff crossings leak-temp pacing pacing-check injection budget plots pending clean
 
 # setup
 setup:
@@ -64,6 +65,18 @@ pacing-check: layout
 	done; grep -E "^[a-z_]+ = " $(PACING_LOG); [ $$status = 0 ] || exit 1
 	[ -f $(MODEL_PARAMS) ] || $(MAKE) pacing
 	$(PYTHON) -m wurgate.pacing --params $(MODEL_PARAMS) --check $(PACING_LOG)
+
+# a close at 0.1 V after a 9 V pulse in transistors, outside CI, against the model
+INJECTION_VCC := 2.0 3.0 4.2
+
+injection: layout
+	signoff sim pacing/pacing.toml injection --corner tt --at vdd=$(subst $(eval) ,$(comma),$(INJECTION_VCC)) \
+	  -j $(or $(JOBS),2) --out build/injection
+	[ -f $(MODEL_PARAMS) ] || $(MAKE) pacing
+	@for vcc in $(INJECTION_VCC); do echo "VCC $$vcc V"; \
+	  $(PYTHON) -m wurgate.model injection $(MODEL_PARAMS) \
+	    build/injection/spec/injection/tt_vdd_$$vcc/run.log --vcc $$vcc || exit 1; \
+	done
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -186,9 +186,11 @@ at every corner. The findings keep their numbers from that review.
        because S and its 10 pF stay near the last high level
      - note
      - None in the circuit. The model's charge at a close adds half of what
-       S holds above VIN, with S discharged by its own leakage while open
-     - `model` bench at tt: two closes at 0.1 V, from rest and 1.5 us after
-       a 9 V pulse, differ by 39.6 pC in transistors and 54.4 pC in the model
+       S holds above VIN once VSG reaches the threshold, with S discharged
+       by its own leakage while open
+     - `make injection` at tt: two closes at 0.1 V, from rest and 1.5 us
+       after a 9 V pulse, differ by 39.6, 27.4 and 24.3 pC in transistors at
+       2.0, 3.0 and 4.2 V, and by 38.7, 38.3 and 38.2 pC in the model
 
 4. Review of the two-mode pull-down
 ===================================

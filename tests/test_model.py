@@ -87,8 +87,10 @@ def test_close_after_high_pulse_adds_half_of_s():
     model = synthetic()
     fresh = model.close_charge(0.1, 2.0)
     after = model.close_charge(0.1, 2.0, s_before=8.1)
-    assert after - fresh == pytest.approx(0.5 * 14e-12 * 8.0)
+    # S follows G down by vt * 30/14 before the channels conduct
+    assert after - fresh == pytest.approx(0.5 * 14e-12 * (8.0 - 1.0 * 30 / 14))
     assert model.close_charge(0.1, 2.0, s_before=0.05) == pytest.approx(fresh)
+    assert model.close_charge(0.1, 2.0, s_before=1.5) == pytest.approx(fresh)
 
 
 def test_s_decays_by_leakage():
@@ -245,3 +247,21 @@ def test_slew_times_must_rise():
         m.read_slew({2.0: log([1e-7, 3e-7, 2e-7, 4e-7]), 4.2: log([5e-8, 1e-7, 1.5e-7, 2e-7])})
     with pytest.raises(m.ModelError):
         m.read_slew({2.0: log([1e-7, 2e-7, 3e-7, 4e-7])})
+
+
+def test_injection_reads_the_run(tmp_path):
+    model = synthetic()
+    log = tmp_path / "run.log"
+    log.write_text("injection_extra_pc = 40.0\ninjection_s_before = 8.1\n")
+    estimate, extra, s_before = m.injection(model, log, 2.0)
+    assert extra == 40.0 and s_before == 8.1
+    assert estimate == pytest.approx(0.5 * 14e-12 * (8.0 - 30 / 14) * 1e12)
+
+
+def test_injection_fails_on_missing_run(tmp_path):
+    with pytest.raises(m.ModelError):
+        m.injection(synthetic(), tmp_path / "none.log", 2.0)
+    log = tmp_path / "run.log"
+    log.write_text("injection_extra_pc = 40.0\n")
+    with pytest.raises(m.ModelError):
+        m.injection(synthetic(), log, 2.0)

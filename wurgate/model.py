@@ -264,9 +264,7 @@ class Model:
         s = vin
         ron = self.switch.ron(self.vsg(s, vcc, temp), temp)
         for _ in range(20):
-            channel, vt, series = self.switch.at(temp)
-            half = 0.5 * ron
-            s_new = vin + current * half
+            s_new = vin + current * 0.5 * ron
             ron_new = self.switch.ron(self.vsg(s_new, vcc, temp), temp)
             if abs(ron_new - ron) < 1e-6:
                 return ron_new
@@ -293,13 +291,17 @@ class Model:
     def close_charge(self, vin, vcc, temp=None, s_before=None):
         """Charge into OUT at a close, C: the gate's share, plus S above VIN.
 
-        While both devices are in saturation they carry the same current, so
-        half of what S holds above VIN leaves through OUT.
+        Until VSG reaches the threshold, S follows the falling gate through
+        the compensation capacitor and its charge goes to the pull-down. Then
+        both devices are in saturation and carry the same current, so half of
+        what S still holds above VIN leaves through OUT.
         """
+        temp = self.temp if temp is None else temp
         vsg = self.vsg(vin, vcc, temp)
         charge = self.charge.close(vsg)
-        if s_before is not None and s_before > vin:
-            charge += 0.5 * self.open_node.c_s * (s_before - vin)
+        if s_before is not None:
+            dragged = self.switch.at(temp)[1] * self.stack.c_gs / self.open_node.c_s
+            charge += 0.5 * self.open_node.c_s * max(s_before - vin - dragged, 0.0)
         return charge
 
     def open_charge(self, vin, vcc, temp=None):
@@ -729,20 +731,26 @@ def bench():
     for name, value in model.figures().items():
         print(f"{name} = {value:.5g}")
 
-    # one corner for the noise and the charge after a high pulse
+    # noise at one corner
     if corner == NOISE_CORNER:
         vsg = model.vsg(NOISE_VIN, vdd)
         output = simulate("noise", folder, header, netlist, {"vsg": vsg})
         density = echoed(output, "noise_density_nv")[0]
         print(f"noise_transistor_nv = {density:.4g}")
         print(f"noise_model_nv = {model.noise_density(NOISE_VIN, vdd) * 1e9:.4g}")
-        output = simulate("injection", folder, header, netlist)
-        extra = echoed(output, "injection_extra_pc")[0]
-        s_before = echoed(output, "injection_s_before")[0]
-        estimate = model.close_charge(0.1, vdd, s_before=s_before) - model.close_charge(0.1, vdd)
-        print(f"injection_transistor_pc = {extra:.4g}")
-        print(f"injection_model_pc = {estimate * 1e12:.4g}")
     return 0
+
+
+def injection(model, log_path, vcc):
+    """Extra charge into OUT at a close after a high pulse, model and transistors, pC."""
+    path = Path(log_path)
+    if not path.is_file():
+        raise ModelError(f"no injection run at {path} (make injection)")
+    text = path.read_text()
+    extra = echoed(text, "injection_extra_pc")[0]
+    s_before = echoed(text, "injection_s_before")[0]
+    estimate = model.close_charge(0.1, vcc, s_before=s_before) - model.close_charge(0.1, vcc)
+    return estimate * 1e12, extra, s_before
 
 
 def main(argv=None):
@@ -752,12 +760,22 @@ def main(argv=None):
     commands.add_parser("bench", help="the sign-off command bench (run by signoff)")
     show = commands.add_parser("show", help="main figures of a saved model")
     show.add_argument("params", type=Path)
+    check = commands.add_parser("injection", help="compare a close after a high pulse")
+    check.add_argument("params", type=Path)
+    check.add_argument("log", type=Path, help="run.log of benches/injection.sp")
+    check.add_argument("--vcc", type=float, required=True)
     args = parser.parse_args(argv)
 
     try:
         if args.command == "bench":
             return bench()
         model = load(args.params)
+        if args.command == "injection":
+            estimate, extra, s_before = injection(model, args.log, args.vcc)
+            print(f"S before the close {s_before:.3f} V; extra charge into OUT: "
+                  f"model {estimate:.2f} pC, transistors {extra:.2f} pC "
+                  f"({100 * (estimate / extra - 1):+.1f} %)")
+            return 0
         for name, value in model.figures().items():
             print(f"{name} = {value:.5g}")
         return 0

@@ -44,10 +44,11 @@ def pulse(model, train, vcc=VCC, load=LOAD):
         ron = model.ron(vin, vcc, current=train.amplitude)
         generator = train.amplitude * train.width
     elif train.mode == "voltage":
-        ron = model.ron(0.5 * train.amplitude, vcc, current=train.amplitude / load)
-        current = train.amplitude / (SOURCE + ron + load)
-        vin = current * load
-        generator = current * train.width
+        vin = train.amplitude
+        for _ in range(3):
+            ron = model.ron(vin, vcc, current=vin / load)
+            vin = train.amplitude * load / (SOURCE + ron + load)
+        generator = vin / load * train.width
     else:
         raise ModelError(f"unknown pacing mode {train.mode!r}")
 

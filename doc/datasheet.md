@@ -126,7 +126,7 @@ generator at 10 ohm, or with 30 mA forced through the switch.
 | Charge diverted in the slew window | VIN 0.1 V, from CTRL to 2.2 us after it | 0.087 | 0.14 | 0.35 | nC | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
 | Charge into OUT at a close | IN = OUT = 0.1 V, VCC 2.0 V | -13.1 | -12.4 | -11.8 | pC | model | `signoff sim signoff/wurgate.toml model --corner ff_hot` |
 | Charge into OUT at an open | IN = OUT = 0.1 V, VCC 2.0 V | 9.8 | 10.8 | 11.9 | pC | model | `signoff sim signoff/wurgate.toml model --corner ff_hot` |
-| Charge into OUT at a close after a 9 V pulse | VIN 0.1 V, S still at 9 V, VCC 2.0 V | 45.8 | 51.6 | 57.4 | pC | model | `signoff sim signoff/wurgate.toml model --corner ss_cold` |
+| Charge into OUT at a close after a 9 V pulse | VIN 0.1 V, S still at 9 V, VCC 2.0 V | 34.5 | 35.8 | 41.1 | pC | model | `signoff sim signoff/wurgate.toml model --corner ss_hot` |
 | Noise density | closed, VIN 1.0 V, into 1 kohm, VCC 2.0 V | 0.25 | 0.28 | 0.35 | nV/rtHz | model (4kTR) | `signoff sim signoff/wurgate.toml model --corner ss_hot` |
 
 ### 4.2 Timing
@@ -252,12 +252,14 @@ the drop above the lower terminal (solved by iteration):
 The wake-up is the pump's start to the level at which the pull-down conducts,
 then the gate slew to the VSG that gives twice the final on-resistance. The
 charge into OUT at a close is the gate's share, from the charge deck, plus
-half of what S still holds above VIN from an earlier, higher pulse (design
-review R15), because both devices carry the same current while they are
-saturated. S loses that charge to its own leakage while open:
+part of what S still holds above VIN from an earlier, higher pulse (design
+review R15). Until VSG reaches the threshold, S follows the falling gate
+through the compensation capacitor and that charge goes to the pull-down.
+Then both devices are saturated and carry the same current, so half of the
+rest leaves through OUT. S loses its charge to its own leakage while open:
 
     twake   = tpump(Vstart / VCC, VCC) + tslew(VSG2x, VCC)
-    Qclose  = Qgate_out(VSG) + 0.5 * CS * (Sbefore - VIN)
+    Qclose  = Qgate_out(VSG) + 0.5 * CS * max(0, Sbefore - VIN - Vt * CGS / CS)
     Sbefore = max(VIN, Vprev - IS * tgap / CS)
 
 The stimulus current that leaves S while closed (`divert_ua` of `pulse`) is
@@ -352,7 +354,7 @@ below. These comparisons gate nothing.
 | Active VCC current | closed, VCC 2.0 V, tt | 76 uA | 97 uA | `pulse` bench, `active_ma` |
 | Active VCC current | closed, VCC 3.0 V, tt | 148 uA | 165 uA | `pulse` bench, `active_ma` |
 | Noise density | closed, VIN 1.0 V, 1 kohm, 10 kHz, tt | 0.285 nV/rtHz | 0.265 nV/rtHz | `model` bench, `.noise` of the switch at the model's VSG |
-| Extra charge into OUT at a close after a 9 V pulse | VIN 0.1 V, 1.5 us after the open, VCC 2.0 V, tt | 54.4 pC | 39.6 pC | `model` bench, `benches/model/injection.sp` |
+| Extra charge into OUT at a close after a 9 V pulse | VIN 0.1 V, 1.5 us after the open, tt, VCC 2.0 / 3.0 / 4.2 V | 38.7 / 38.3 / 38.2 pC | 39.6 / 27.4 / 24.3 pC | `make injection`, `benches/injection.sp` |
 
 The model's clamp voltage agrees within 0.4 %, because the clamp is a stack
 of thresholds that the clamp deck measures directly. The wake-up at 4.2 V is
@@ -360,8 +362,9 @@ discussed with figure 6. The active current of the model leaves out the
 shifters, the window and the tie's bias, which none of the block decks holds.
 The extra charge after a high pulse (design review R15) is the difference of
 two closes at 0.1 V on the same deck, one from rest and one 1.5 us after a
-9 V pulse, with S measured just before the second; the model's even split of
-S's charge between IN and OUT reads 37 % high.
+9 V pulse, with S measured just before the second (7.6 V). The model agrees
+at 2.0 V but has no supply term in this split, and reads 40 % high at 3.0 V
+and 57 % high at 4.2 V.
 
 ## 7. Pacing trains
 
