@@ -32,7 +32,53 @@ diagram, the pins, the electrical characteristics over corners, the main
 curves, the model, the pacing-train estimates, the use of two switches as a
 biphasic H-bridge and the drawn core.
 
-## 1. Results
+## 1. Block diagram
+
+The macro is split into the blocks below, one SPICE subcircuit a file in
+`spice/`.
+
+```
+            IN o----------+------------------------------+----------o OUT
+                          |        wurgate_switch        |
+                          |   MA ]|---- S ----|[ MB      |
+                          |       |     |     |          |
+                          +-------+--- G ----+----------+
+                                  |     |
+        +-------------------------+     +-----------------------+
+        |  wurgate_tie                       wurgate_clamp       |
+        |  hold resistor, pulsed pull-up     diode stack S to G, |
+        |  one-shot, ON-gated lock           copy via GND, VCC   |
+        +------------^------------+          and VNEG mirrors    |
+                     |            |          +---------+---------+
+   CTRL o--+        ON            G                    | PD
+           |--[AND]--+            |                    |
+     EN o--+         |     +------+--------------------+-----+
+                     |     |  wurgate_driver                 |
+                     |     |  GND-gated cascode, slew        |
+                     |     |  pull-down, hold mirror         |
+                     |     +------^---------------^----------+
+                     |            | DRV           | BST (VNEG..GND)
+                     +---> wurgate_shifter        |
+                     |                            |
+                     +---> wurgate_window --> wurgate_shifter
+                     |     (slew window)
+    CLK o------------+---> wurgate_pump ----> VNEG = -VCC while ON
+```
+
+The ports of each block are given below.
+
+| Block | Ports | Contents |
+|---|---|---|
+| `wurgate` | IN OUT CTRL EN CLK VCC GND | top level; also holds the ON gate (CTRL and EN) that four blocks share, and the two shifters |
+| `wurgate_switch` | IN OUT G S | MA and MB, 4400/0.6 um each in 40 fingers, metal 4 wiring estimates |
+| `wurgate_clamp` | S G PD VCC GND VNEG | stack, cascoded 1:10 copy, GND diode, VCC and VNEG mirrors, 29 pF compensation (drawn) |
+| `wurgate_driver` | G PD DRV BST VNEG GND VCC | W 100 cascode in its own p-well, GND-gated PMOS keeper, W 5 slew pull-down with 200 kohm PD bias and two-diode limit, hold mirror with a clamped feed (drawn) |
+| `wurgate_shifter` | A Y YB VCC GND VNEG | current injected from VCC into a VNEG-domain mirror, resistor load, buffers; one for ON (DRV), one for the slew window (BST) (drawn) |
+| `wurgate_window` | ON WIN VCC GND | 800 kohm and 2.2 pF delay on ON rising, reset on ON falling, WIN = ON and not delayed ON |
+| `wurgate_tie` | S G ON VCC GND | 1.5 Mohm hold, W 60 pull-up, 1.15 pF coupling with the kick held near 2.7 V, three-diode gate clamp, ON-gated lock with a Widlar sink, one-shot, 10 pF S reservoir |
+| `wurgate_pump` | CLK ON VCC GND VNEG | clock gate, two-phase drive, 200 pF flying capacitor, 120 pF reservoir, park resistors |
+
+## 2. Results
 
 The table below gives the worst figure of each row of the specification over
 the corners tt (3.0 V, 27 C), ss_cold (2.0 V, -20 C), ss_hot (2.0 V, 85 C) and
@@ -92,8 +138,9 @@ ionization, 2 nA of subthreshold current and 17 pA of junction leakage. GIDL
 in the kit's model is 0.56 nA per um of width at L 0.6, twice that at L 0.5,
 and the leakage changes little with process and temperature, from 1.97 uA at
 ss and -20 C to 2.66 uA at ff and 85 C (`make leak-temp`), so the leakage row
-is out of reach with this device (design failures, section 10). The same budget gives 10.0 ohm of on-resistance at ss, 85 C and
-the plan's 1.95 V VSG floor: 7.7 ohm of channel, 0.55 ohm of drain extension,
+is out of reach with this device (design failures, section 10). The same
+budget gives 10.0 ohm of on-resistance at ss, 85 C and the plan's 1.95 V VSG
+floor: 7.7 ohm of channel, 0.55 ohm of drain extension,
 0.8 ohm of wiring and 1.0 ohm from 27 C to 85 C. The macro reads less,
 because VSG there is about 2.1 V.
 
@@ -108,14 +155,14 @@ slew window and the charge injected at a close and an open.
 The open rows, with their reasons, are listed in `signoff/pending`. The macro
 is not signed off while any of them stands.
 
-## 2. Corner crossings
+## 3. Corner crossings
 
 Each block's shortest bench was run once, outside CI, at the crossings that
 the specification's ranges allow (`make crossings`, configuration
 `crossings/crossings.toml`). The results, with no miss, are in
 `doc/crossings.md`.
 
-## 3. CI
+## 4. CI
 
 CI (`bash .ci/run` in a fresh clone with an empty HOME) runs the tests, draws
 the core and runs `signoff run` on both configurations in `signoff/`. It took
@@ -125,10 +172,10 @@ mismatch samples of `clamp` and the eight `stress` runs, and the `model`
 bench takes 105 to 127 s a corner. The two planted circuit faults took 137 s
 and the core's DRC, LVS, extraction, block benches and planted layout fault
 about 70 s. `signoff run signoff/wurgate.toml` ends in `SIGNOFF OPEN` with
-the two rows of section 1 that are missed, and
+the two rows of section 2 that are missed, and
 `signoff run signoff/wurgate_core.toml` in `SIGNOFF PASS`.
 
-## 4. Use
+## 5. Use
 
 Two commands set up a fresh machine and run the work. The first simulates the
 whole macro at typical (the main job); the second runs the tests, draws the
@@ -160,7 +207,7 @@ extraction and the block benches). Only a run whose last line is
 failed is listed in `signoff/pending`, which CI prints; the design is then not
 signed off.
 
-## 5. Files
+## 6. Files
 
 | Path | Contents |
 |---|---|
