@@ -167,13 +167,14 @@ the specification's ranges allow (`make crossings`, configuration
 CI (`bash .ci/run` in a fresh clone with an empty HOME) runs the tests, draws
 the core and runs `signoff run` on both configurations in `signoff/`. Two
 runs took 1694 s and 1718 s on 8 cores, within the 30 minutes allowed and
-above the 25 minutes aimed at. The macro's rows took 1487 s and 1524 s of it, most of that in the 40
-mismatch samples of `clamp` and the eight `stress` runs, and the `model`
-bench takes 105 to 127 s a corner. The two planted circuit faults took 125 to
-137 s and the core's DRC, LVS, extraction, block benches and planted layout fault
-about 70 s. `signoff run signoff/wurgate.toml` ends in `SIGNOFF OPEN` with
-the two rows of section 2 that are missed, and
-`signoff run signoff/wurgate_core.toml` in `SIGNOFF PASS`.
+above the 25 minutes aimed at. The macro's rows took 1487 s and 1524 s of
+it, most of that in the 40 mismatch samples of `clamp` and the eight
+`stress` runs, and the `model` bench takes 105 to 127 s a corner. The two
+planted circuit faults took 125 to 137 s and the core's DRC, LVS,
+extraction, block benches and planted layout fault about 70 s.
+`signoff run signoff/wurgate.toml` ends in `SIGNOFF OPEN` with the two rows
+of section 2 that are missed, and `signoff run signoff/wurgate_core.toml` in
+`SIGNOFF PASS`.
 
 ## 5. Use
 
