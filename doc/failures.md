@@ -294,3 +294,15 @@ pull-down's current. The cascode's gate is at GND, so the pull-down conducts
 only once VNEG is about a threshold below it. The model now takes that start
 level from the driver deck and adds the gate slew from a slew deck
 (0.65 us at tt and 2.0 V).
+
+## 20. Model charge after a high pulse read twice the transistors'
+
+The first model of a close after a 9 V pulse sent half of what S held above
+VIN into OUT, because both devices are saturated and carry the same current.
+It gave 54.1 pC at tt and 3.0 V against 27.4 pC from the transistors
+(`make injection`). Until VSG reaches the threshold, S follows the falling
+gate through the 30.8 pF compensation capacitor and that charge goes to the
+pull-down, not to OUT. The model now takes off the threshold times the ratio
+of that capacitor to the 14.4 pF on S before the split, and agrees at 2.0 V
+(38.7 against 39.6 pC). It has no supply term and still reads 40 % high at
+3.0 V and 57 % high at 4.2 V.
