@@ -31,9 +31,20 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, failing if any fails
+# The others run beside the macro's, whose log is shown as it runs; each of
+# theirs is shown once it has finished. A run that leaves no status fails.
+OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	@mkdir -p build/logs; rm -f build/logs/*.status; \
+	for config in $(OTHER_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config >build/logs/$$name.log 2>&1; echo $$? >build/logs/$$name.status ) & \
+	done; \
+	status=0; echo "signoff run $(CONFIG)"; signoff run $(CONFIG) || status=1; wait; \
+	for config in $(OTHER_CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
 	done; exit $$status
 
 # corner crossings, outside CI

@@ -14,7 +14,9 @@ Rctrl   ctrl_s  ctrl 1k
 
 * closed at 9 V, then down to 2.0, 1.5, 1.0 and 0.5 V
 * near 1 V the copy path is out of headroom and the stack alone holds VSG
-Vgen    gen     0   pwl(0 9  3.9u 9  4.0u 2.0  4.4u 2.0  4.5u 1.5  4.8u 1.5  4.9u 1.0  5.2u 1.0  5.3u 0.5  5.6u 0.5)
+* Each step takes 0.1 us, as the generator's, and VSG settles within the
+* 0.1 us that each level is then held.
+Vgen    gen     0   pwl(0 9  3.9u 9  4.0u 2.0  4.2u 2.0  4.3u 1.5  4.4u 1.5  4.5u 1.0  4.6u 1.0  4.7u 0.5  4.8u 0.5)
 Rgen    gen     in  10
 Rload   out     0   1k
 
@@ -22,10 +24,10 @@ XDUT    in out ctrl en clk vcc 0 wurgate
 
 * Gear integration: trapezoidal steps ring on the pump's switching nodes and
 * print false gate and junction spikes unless the step stays under 0.4 ns.
-.option method=gear
+.option method=gear klu
 .control
 set num_threads=1
-tran 5n 5.6u
+tran 5n 4.8u
 write clamp.raw
 
 let vsg = v(xdut.s) - v(xdut.g)
@@ -36,10 +38,10 @@ meas tran t_settle when band=0 cross=last from=1.5u to=3.9u
 let settle_us = (t_settle - t_on)*1e6
 echo "settle_us = $&settle_us"
 echo "vclamp = $&vclamp"
-meas tran vsg_2v0 find vsg at=4.35u
-meas tran vsg_1v5 find vsg at=4.75u
-meas tran vsg_1v0 find vsg at=5.15u
-meas tran vsg_0v5 find vsg at=5.55u
-meas tran vsg_peak max vsg from=1.5u to=5.6u
+meas tran vsg_2v0 find vsg at=4.19u
+meas tran vsg_1v5 find vsg at=4.39u
+meas tran vsg_1v0 find vsg at=4.59u
+meas tran vsg_0v5 find vsg at=4.79u
+meas tran vsg_peak max vsg from=1.5u to=4.8u
 .endc
 .end

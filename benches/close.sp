@@ -36,6 +36,11 @@ set appendwrite
 * rings on the pump's switched nodes at that step
 option xmu=0.4
 
+* The S dips last tens of nanoseconds, while the truncation error is set by
+* the pump's logic edges, so it is left loose: trtol 15 moves nwell_min by
+* under 1 mV and halves the time points.
+option trtol=15 klu
+
 tran 0.4n 11.7u 0 5n
 write close.raw
 

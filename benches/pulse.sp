@@ -30,6 +30,7 @@ Rload   out     0   1k
 
 XDUT    in out ctrl en clk vcc 0 wurgate
 
+.option klu
 .control
 set num_threads=1
 save v(in) v(out) v(ctrl) i(Vcc) i(Vgen)

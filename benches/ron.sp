@@ -32,7 +32,7 @@ XDUT    in out ctrl en clk vcc 0 wurgate
 
 * The readings are settled plateaus, so the step is left loose: a 5 ns limit
 * and trtol 15 move each on-resistance by under 0.05 % against a 1 ns limit.
-.option trtol=15
+.option trtol=15 klu
 .control
 set num_threads=1
 save v(in) v(out)

@@ -33,7 +33,7 @@ XDUT    in out ctrl en clk vcc 0 wurgate
 
 * Gear integration: trapezoidal steps ring on the pump's switching nodes and
 * print false gate and junction spikes unless the step stays under 0.4 ns.
-.option method=gear
+.option method=gear klu
 .control
 set num_threads=1
 tran 5n 14.2u

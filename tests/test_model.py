@@ -64,6 +64,16 @@ def test_clamp_balances_hold_current():
     assert 3.0 < clamp < 3.3
 
 
+def test_clamp_figures_known_answer():
+    # With no tie current the stack takes the whole hold current, 10 uA at
+    # 2.0 V and 20 uA at 4.2 V, so the clamp is Vref and Vref + slope log 2.
+    model = synthetic(tie=m.Tie(hold_r=1e15, lock_low=4e-6, lock_high=10e-6))
+    figures = m.clamp_figures(model.stack, model.tie, model.driver, 2.0, 27.0)
+    assert figures["model_vclamp_v"] == pytest.approx(3.3, abs=1e-6)
+    assert figures["model_vclamp_max_v"] == pytest.approx(3.3 + 0.4 * math.log10(2.0), abs=1e-6)
+    assert model.figures()["model_vclamp_v"] == pytest.approx(3.3, abs=1e-6)
+
+
 def test_vneg_limits_low_vin():
     model = synthetic()
     # S 0.1 V, VNEG -2.0 V: reach 2.1 V, floor 1e4 * 2.1 / 1.5e6
@@ -289,6 +299,7 @@ def test_bench_outside_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     assert m.main(["bench"]) == 1
+    assert m.main(["clamp"]) == 1
 
 
 def test_slew_times_must_rise():

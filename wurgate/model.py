@@ -227,16 +227,8 @@ class Model:
     # ------------------------------------------------------------------
 
     def clamp_voltage(self, vcc, temp=None):
-        """Stack voltage where stack and tie resistor take the hold current."""
         temp = self.temp if temp is None else temp
-        hold = self.driver.hold(vcc)
-        if hold <= 0:
-            raise ModelError(f"no hold current at VCC {vcc:g} V")
-
-        def balance(v):
-            return self.stack.current(v, temp) + v / self.tie.hold_r - hold
-
-        return brentq(balance, 0.1, 10.0)
+        return clamp_voltage(self.stack, self.tie, self.driver, vcc, temp)
 
     def vneg_load(self, vcc, stack_current=None):
         """Current into VNEG on a plateau: the driver in hold and the clamp's mirrors."""
@@ -351,8 +343,7 @@ class Model:
         return {
             "model_ron_max_ohm":   max(ron),
             "model_ron_9v_ohm":    self.ron(8.7, self.vdd),
-            "model_vclamp_v":      self.clamp_voltage(self.vdd),
-            "model_vclamp_max_v":  max(self.clamp_voltage(v) for v in VCC_RANGE),
+            **clamp_figures(self.stack, self.tie, self.driver, self.vdd, self.temp),
             "model_vneg_v":        self.vneg(self.vdd),
             "model_wake_us":       self.wake(0.1, self.vdd) * 1e6,
             "model_divert_ua":     max(self.divert(v, self.vdd) for v in (0.1, 1.0, 9.0)) * 1e6,
@@ -364,6 +355,26 @@ class Model:
             "model_gate_pc":       self.charge.gate_charge(self.vsg(0.1, self.vdd)) * 1e12,
             "model_noise_nv":      self.noise_density(1.0, self.vdd) * 1e9,
         }
+
+
+def clamp_voltage(stack, tie, driver, vcc, temp):
+    """Stack voltage where stack and tie resistor take the hold current."""
+    hold = driver.hold(vcc)
+    if hold <= 0:
+        raise ModelError(f"no hold current at VCC {vcc:g} V")
+
+    def balance(v):
+        return stack.current(v, temp) + v / tie.hold_r - hold
+
+    return brentq(balance, 0.1, 10.0)
+
+
+def clamp_figures(stack, tie, driver, vdd, temp):
+    """Clamp voltage at the corner's supply and the highest over the battery range."""
+    return {
+        "model_vclamp_v":     clamp_voltage(stack, tie, driver, vdd, temp),
+        "model_vclamp_max_v": max(clamp_voltage(stack, tie, driver, v, temp) for v in VCC_RANGE),
+    }
 
 
 def thermal_density(resistance, temp):
@@ -793,6 +804,20 @@ def bench():
     return 0
 
 
+def clamp_bench():
+    """The model's clamp voltage from the clamp, driver and tie decks alone."""
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    for name in ("clamp", "driver", "tie"):
+        simulate(name, folder, header, netlist)
+    figures = clamp_figures(read_stack(folder), read_tie(folder), read_driver(folder),
+                            float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]))
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+    return 0
+
+
 def injection(model, log_path, vcc):
     """Extra charge into OUT at a close after a high pulse, model and transistors, pC."""
     path = Path(log_path)
@@ -810,6 +835,7 @@ def main(argv=None):
                                      description="Macro model from block simulations.")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("bench", help="the sign-off command bench (run by signoff)")
+    commands.add_parser("clamp", help="the clamp voltage alone, a sign-off command bench")
     show = commands.add_parser("show", help="main figures of a saved model")
     show.add_argument("params", type=Path)
     check = commands.add_parser("injection", help="compare a close after a high pulse")
@@ -821,6 +847,8 @@ def main(argv=None):
     try:
         if args.command == "bench":
             return bench()
+        if args.command == "clamp":
+            return clamp_bench()
         model = load(args.params)
         if args.command == "injection":
             estimate, extra, s_before = injection(model, args.log, args.vcc)

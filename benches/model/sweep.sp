@@ -33,7 +33,7 @@ XDUT    in out ctrl en clk vcc 0 wurgate
 
 * The levels are read on settled plateaus, so the truncation error is left
 * loose: trtol 15 moves each on-resistance by under 0.1 %.
-.option trtol=15
+.option trtol=15 klu
 .control
 set num_threads=1
 save v(in) v(out) i(Vcc)

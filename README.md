@@ -129,8 +129,8 @@ the same run.
 | Switch error against VIN + 0.5 V through a 100 ns 0.1 to 9 V step, closed | 2 % | 0.92 % | ss_hot, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
 | VGS at start-up and closed VIN 0.5 to 2 V | 5.0 V | 4.78 V | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_cold` |
 | Stimulus current leaving the IN to OUT path while closed | 50 uA | 41.4 uA | ff_hot, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ff_hot` |
-| Clamp voltage at VCC 2.0 V, at least | 2.5 V | 2.61 V | ff_hot | met | model | `signoff sim signoff/wurgate.toml model --corner ff_hot` |
-| Clamp voltage at VCC 4.2 V, at most | 4.4 V | 3.87 V | ss_cold | met | model | `signoff sim signoff/wurgate.toml model --corner ss_cold` |
+| Clamp voltage at VCC 2.0 V, at least | 2.5 V | 2.61 V | ff_hot | met | model | `signoff sim signoff/wurgate.toml model_clamp --corner ff_hot` |
+| Clamp voltage at VCC 4.2 V, at most | 4.4 V | 3.87 V | ss_cold | met | model | `signoff sim signoff/wurgate.toml model_clamp --corner ss_cold` |
 
 The drawn core is also judged block by block in `signoff/wurgate_core.toml`,
 each block alone on its own bench and extracted netlist, and passes
