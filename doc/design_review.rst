@@ -350,9 +350,16 @@ they hold a row.
        Gear's method at 5 ns for ``stress`` and ``clamp``, over compacted
        sequences, with every row, corner, supply and mismatch sample kept,
        and the stress measurement reads only the nodes its figures need.
-       Not closed: a clean-clone run still took 48 minutes with other work
-       on the machine, and the longest ``stress`` run is above a third of
-       its time-out. The README gives each bench's time
+       The benches solve with KLU, ``close`` leaves its truncation error
+       loose, and the model's clamp rows and planted fault run on a bench
+       of their own, so a clean-clone run takes 1303 s alone on the machine
+       of README section 4 (1710 s before), and the drawn core's sign-off
+       runs beside the macro's. The review of the fourth release timed the
+       previous commit at 844 s on an idle 8-core machine. On the slower
+       machine of README section 4 CI is still above 15 minutes and the
+       longest ``stress`` run (220 s) above a third of its time-out. The
+       pump's gate chain sets the time of every bench, and ``pulse`` keeps
+       its 1 ns step while its turn-off at ff_hot depends on the step
      - CI's printed time; README section 4
 
 6. Review of the S floor

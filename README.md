@@ -88,8 +88,7 @@ The table below gives the worst figure of each row of the specification over
 the corners tt (3.0 V, 27 C), ss_cold (2.0 V, -20 C), ss_hot (2.0 V, 85 C) and
 ff_hot (4.2 V, 85 C), with supply-dependent rows at 2.0 V and 4.2 V at every
 corner, made by `signoff run signoff/wurgate.toml` in the clean-clone CI run
-of section 4, with the rows on `pulse` from its rerun at its 1 ns step
-(section 4). "Extracted core" means
+of section 4. "Extracted core" means
 the transistor-level macro with the clamp, the driver and both shifters
 extracted from their layout (capacitance only) and the switch, tie, pump and
 window block from their schematics. The last column gives the command that
@@ -99,7 +98,7 @@ makes that row's figure alone.
 |---|---|---|---|---|---|---|
 | Pulse error into 1 kohm, 0.1 and 9 V, tt | 2 % | 0.48 % | tt | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner tt` |
 | Pulse error into 1 kohm, 0.1 and 9 V | 2 % | 0.88 % | ss_hot, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
-| On-resistance at 30 mA, VCC 2.0 V | 10 ohm | 8.66 ohm | ss_hot | met | extracted core | `signoff sim signoff/wurgate.toml ron --corner ss_hot` |
+| On-resistance at 30 mA, VCC 2.0 V | 10 ohm | 8.65 ohm | ss_hot | met | extracted core | `signoff sim signoff/wurgate.toml ron --corner ss_hot` |
 | VGS, every 5 V device | 5.0 V | 4.78 V | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
 | VGD, every 5 V device | 10.5 V | 8.90 V | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
 | VDS, every 5 V device | 10.5 V | 9.24 V | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
@@ -137,7 +136,7 @@ each block alone on its own bench and extracted netlist, and passes
 (`SIGNOFF PASS`; its rows are in section 9 of the datasheet).
 
 The two figures that set the switch size, on-resistance at ss_hot and
-leakage at ff_hot, are 8.66 ohm and 2.66 uA with W 4.4 mm and L 0.6 um per
+leakage at ff_hot, are 8.65 ohm and 2.66 uA with W 4.4 mm and L 0.6 um per
 device. The leakage is gate-induced drain leakage (GIDL) of the blocking
 device. `make budget` reads it from that device's operating point at ff,
 85 C and 8.6 V from drain to gate: 2.48 uA of GIDL, 3 nA of impact
@@ -172,47 +171,71 @@ the specification's ranges allow (`make crossings`, configuration
 ## 4. CI
 
 CI (`bash .ci/run` in a fresh clone with an empty HOME) runs the tests, draws
-the core and runs `signoff run` on both configurations in `signoff/`, and
-prints its time. It does not yet meet its 15-minute aim on 8 cores.
+the core and runs `signoff run` on both configurations in `signoff/`, the
+drawn core's beside the macro's, and prints its time.
 
 The table below gives the time of each run of the macro's benches in one
-clean-clone `.ci/run` at commit e064def, in seconds, with eight runs at once
-and up to three more simulations of other work sharing the 8 cores. Each
+clean-clone `CI=true bash .ci/run` at commit 4197f11, with nothing else
+running on the machine, in seconds. The sign-off runs eight at once, and each
 ngspice run is one thread, so the time of a run is close to its CPU time
-under that load. The corner columns give the longest run at that corner
-over both supplies.
+under that load. The corner columns give the longest run at that corner over
+both supplies.
 
 | Bench | Runs | tt | ss_cold | ss_hot | ff_hot | Mismatch samples | Total |
 |---|---|---|---|---|---|---|---|
-| `pulse` (5 ns step) | 9 | 412 | 409 | 408 | 354 | | 3596 |
-| `ron` | 4 | 176 | 189 | 194 | 162 | | 721 |
-| `stress` | 8 | 400 | 389 | 346 | 390 | | 2933 |
-| `clamp` | 48 | 260 | 248 | 227 | 199 | tt 20 x 164 to 222, ss_cold 20 x 153 to 256 | 9666 |
-| `close` | 8 | 239 | 229 | 202 | 199 | | 1640 |
-| `model` | 4 | 223 | 228 | 215 | 181 | | 848 |
-| `loop`, `leak`, `idle` | 10 | | | | | | 65 |
+| `pulse` (1 ns step) | 10 | 297 | 310 | 328 | 288 | | 2729 |
+| `clamp` | 48 | 88 | 89 | 78 | 72 | tt 20 x 71 to 91, ss_cold 20 x 71 to 98 | 3974 |
+| `stress` | 8 | 206 | 220 | 204 | 181 | | 1569 |
+| `close` | 8 | 70 | 71 | 87 | 65 | | 562 |
+| `model` | 4 | 128 | 136 | 137 | 103 | | 504 |
+| `ron` | 4 | 96 | 103 | 104 | 83 | | 385 |
+| `model_clamp`, `loop`, `leak`, `idle` | 14 | | | | | | 63 |
 
-That run took 2867 s and failed, because `pulse` at a 5 ns step lost the
-turn-off after the 9 V pulse at ff_hot and 4.2 V (design failures, section
-22). `pulse` is back at its 1 ns step, which takes about 1.3 times as long,
-and was rerun alone at every corner and supply after that
-(`signoff sim signoff/wurgate.toml pulse --corner tt,ss_cold,ss_hot,ff_hot
---at vdd=2.0,4.2` and at tt, 3.0 V), where every row on it is met with the
-figures of section 2. The macro's rows
-took 2524 s of the run, the two planted circuit faults 176 s, and the core's
-DRC, LVS, extraction, block benches and planted layout fault about 3
-minutes.
+That run took 1303 s, against 1710 s for commit 0e1c66b run the same way on
+the same machine earlier the same day, and its processes used 9,817 s of CPU
+against 11,870 s. The macro's rows took 1265 s, its two planted faults 11 s
+and the tests with the layout about 25 s. The drawn core's configuration ran
+beside the macro's and took 133 s. `pulse` runs twice at tt and 3.0 V, once
+for the typical function row and once for the active-current row.
 
-Compared with the second and third releases, `stress` now integrates by
-Gear's method at a 5 ns step limit over a sequence compacted from 20 to
-14.2 us, `clamp` the same over 5.6 us instead of 9.5 us, and `ron` and the
-model's transistor sweep leave the truncation error loose on their settled
-plateaus. Each was checked against its fine-step figures at the corners
-where they are worst. Alone, a `stress` run takes about a third and a
-`clamp` run about a quarter of their former time, but with eight at once
-every run is about twice as slow as alone, and the whole run took 48
-minutes. The longest `stress` run (400 s) is above a
-third of its 10-minute time-out. The new `close` bench adds 8 runs.
+On this machine CI does not meet its 15-minute aim, and the longest `stress`
+run is above a third of its 10-minute time-out. Its eight cores give about
+4.3 times the throughput of one (a fixed Python loop takes 5.7 s alone and
+8.4 to 11.9 s each with eight at once), and its speed changed within the day:
+the same loop took 9.2 s alone just before that CI run and 5.1 s just after
+it. The review of the fourth release timed commit 0e1c66b at 844 s on an idle
+8-core machine.
+
+The work was cut without removing any row, corner, supply or mismatch
+sample. The sign-off benches solve with KLU, which moves the stress figures
+by at most 2 mV, the on-resistance by 0.03 % and the `pulse` figures not at
+all, in 7 to 18 % less time with eight runs at once. `clamp` holds each of
+its four low-VIN levels for 0.1 us after its 0.1 us step, over 4.8 us
+instead of 5.6 us. Its gate and drain figures are unchanged at every corner.
+At 4.2 V VSG has settled on each level. At 2.0 V, where VNEG limits the gate,
+VSG reads up to 0.15 V higher at the end of a level than after 0.3 us, and
+the n+ forward bias that the bench prints, which no row holds on it, rises
+from 0.35 to 0.38 V at ss_cold. `close`, whose one figure is the lowest
+n-well voltage, leaves the truncation error loose (trtol 15), which halves
+its time points and moves `nwell_min` by under 1 mV. The clamp rows of the
+model and the planted model fault have a bench of their own, `model_clamp`,
+which runs the model's clamp, driver and tie decks in seconds, where the
+fault reran the whole model bench with its transistor sweep at every corner
+(166 s of the earlier run). Each changed bench was run at every corner and
+both supplies (`signoff sim signoff/wurgate.toml BENCH --corner
+tt,ss_cold,ss_hot,ff_hot --at vdd=2.0,4.2 --samples 0`) against the figures
+of the run of 0e1c66b.
+
+What holds the rest is the pump. Each clock edge takes about 100 time points
+through its gate chain, and `stress` and `clamp` need Gear's method at the
+default truncation error there. Gear at 5 ns reads the start-up gate spike on
+the pump's bottom-plate switch 8 mV under a 0.5 ns reference. A looser
+truncation error, or the trapezoidal rule with damping, reads it 8 to 35 mV
+lower still, and the trapezoidal rule without damping 0.1 V high. These
+step figures come from the `clamp` deck of a sign-off run folder at ss_cold
+and 4.2 V, rerun with its options changed.
+`pulse` keeps its 1 ns step until its turn-off after a 9 V pulse at ff_hot
+and 4.2 V no longer depends on the step (design failures, section 22).
 
 `signoff run signoff/wurgate.toml` ends in `SIGNOFF OPEN` when every run
 gives its figures, with the two rows of section 2 that are out of reach, and

@@ -123,7 +123,7 @@ generator at 10 ohm, or with 30 mA forced through the switch.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Command |
 |---|---|---|---|---|---|---|---|
-| On-resistance | 30 mA either way, VIN 0.1 to 9 V, VCC 2.0 V | 6.71 | 7.08 | 8.66 | ohm | extracted core | `signoff sim signoff/wurgate.toml ron --corner ss_hot` |
+| On-resistance | 30 mA either way, VIN 0.1 to 9 V, VCC 2.0 V | 6.71 | 7.08 | 8.65 | ohm | extracted core | `signoff sim signoff/wurgate.toml ron --corner ss_hot` |
 | On-resistance, model | 30 mA, VIN 0.1 to 9 V, VCC 2.0 V | 6.47 | 6.88 | 8.31 | ohm | model | `signoff sim signoff/wurgate.toml model --corner ss_hot` |
 | On-resistance on a pulse | 1 kohm at VIN 0.1 V, end of the pulse | 3.95 | 4.94 | 8.93 | ohm | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
 | Pulse error | (VIN - VOUT)/VIN into 1 kohm, VIN 0.1 and 9 V | 0.39 | 0.48 | 0.88 | % | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
@@ -391,16 +391,16 @@ down from 8.7 V and the others each on a fresh close). The row limit is 10 %.
 |---|---|---|---|---|---|---|---|---|
 | 8.73 V | 4.57 | 4.59 (+0.5 %) | 3.72 | 3.75 (+0.8 %) | 6.02 | 6.10 (+1.3 %) | 6.04 | 6.03 (-0.2 %) |
 | 6.03 V | 4.60 | 4.59 (-0.1 %) | 3.73 | 3.75 (+0.3 %) | 6.07 | 6.10 (+0.5 %) | 6.08 | 6.03 (-0.8 %) |
-| 4.03 V | 4.61 | 4.59 (-0.4 %) | 3.74 | 3.75 (+0.1 %) | 6.11 | 6.10 (-0.1 %) | 6.10 | 6.03 (-1.1 %) |
-| 3.03 V | 4.62 | 4.59 (-0.6 %) | 3.75 | 3.75 (-0.1 %) | 6.12 | 6.10 (-0.4 %) | 6.10 | 6.03 (-1.1 %) |
-| 2.03 V | 4.62 | 4.59 (-0.7 %) | 3.75 | 3.75 (-0.2 %) | 6.14 | 6.10 (-0.6 %) | 6.09 | 6.03 (-1.1 %) |
+| 4.03 V | 4.61 | 4.59 (-0.5 %) | 3.74 | 3.75 (+0.1 %) | 6.11 | 6.10 (-0.1 %) | 6.10 | 6.03 (-1.1 %) |
+| 3.03 V | 4.62 | 4.59 (-0.6 %) | 3.75 | 3.75 (-0.1 %) | 6.12 | 6.10 (-0.3 %) | 6.10 | 6.03 (-1.2 %) |
+| 2.03 V | 4.63 | 4.59 (-0.7 %) | 3.75 | 3.75 (-0.2 %) | 6.14 | 6.10 (-0.6 %) | 6.09 | 6.03 (-1.1 %) |
 | 1.53 V | 4.53 | 4.59 (+1.4 %) | 3.92 | 3.87 (-1.3 %) | 5.88 | 6.10 (+3.8 %) | 5.91 | 6.03 (+2.0 %) |
 | 1.03 V | 4.91 | 4.78 (-2.6 %) | 4.44 | 4.35 (-2.1 %) | 6.07 | 6.10 (+0.5 %) | 5.93 | 6.03 (+1.6 %) |
-| 0.53 V | 5.80 | 5.62 (-3.2 %) | 5.33 | 5.15 (-3.4 %) | 7.03 | 6.86 (-2.5 %) | 6.44 | 6.11 (-5.1 %) |
-| 0.13 V | 7.06 | 6.76 (-4.2 %) | 6.64 | 6.34 (-4.5 %) | 8.40 | 8.18 (-2.6 %) | 7.52 | 7.22 (-4.0 %) |
+| 0.53 V | 5.80 | 5.62 (-3.2 %) | 5.33 | 5.15 (-3.4 %) | 7.03 | 6.86 (-2.4 %) | 6.44 | 6.11 (-5.1 %) |
+| 0.13 V | 7.06 | 6.76 (-4.2 %) | 6.64 | 6.34 (-4.5 %) | 8.39 | 8.18 (-2.5 %) | 7.52 | 7.22 (-4.0 %) |
 
-The worst differences, `ron_error_pct`, are 4.18 % at tt, 4.50 % at ss_cold,
-3.83 % at ss_hot and 5.13 % at ff_hot, all in ohm at 30 mA. The model reads
+The worst differences, `ron_error_pct`, are 4.18 % at tt, 4.51 % at ss_cold,
+3.82 % at ss_hot and 5.12 % at ff_hot, all in ohm at 30 mA. The model reads
 low at the lowest levels, where G has not yet settled on its floor above VNEG
 when the sweep reads it, 1.85 us into the close; the model takes the settled
 floor, about 11 mV above VNEG at tt.
