@@ -224,7 +224,10 @@ fault reran the whole model bench with its transistor sweep at every corner
 (166 s of the earlier run). Each changed bench was run at every corner and
 both supplies (`signoff sim signoff/wurgate.toml BENCH --corner
 tt,ss_cold,ss_hot,ff_hot --at vdd=2.0,4.2 --samples 0`) against the figures
-of the run of 0e1c66b.
+of the run of 0e1c66b. With six mismatch samples at ss_cold
+(`signoff sim signoff/wurgate.toml stress --corner ss_cold --at vdd=2.0,4.2
+--samples 6`, and `close` the same at 2.0 V) the largest gate-source voltage
+is 4.788 V and `nwell_min` reads -0.071 to -0.076 V.
 
 What holds the rest is the pump. Each clock edge takes about 100 time points
 through its gate chain, and `stress` and `clamp` need Gear's method at the
