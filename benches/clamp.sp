@@ -14,8 +14,8 @@ Rctrl   ctrl_s  ctrl 1k
 
 * closed at 9 V, then down to 2.0, 1.5, 1.0 and 0.5 V
 * near 1 V the copy path is out of headroom and the stack alone holds VSG
-* Each step takes 0.1 us, as the generator's, and VSG settles within the
-* 0.1 us that each level is then held.
+* Each step takes 0.1 us and each level is held 0.1 us. At 4.2 V VSG settles
+* within it; at 2.0 V, where VNEG limits G, VSG is still falling at the end.
 Vgen    gen     0   pwl(0 9  3.9u 9  4.0u 2.0  4.2u 2.0  4.3u 1.5  4.4u 1.5  4.5u 1.0  4.6u 1.0  4.7u 0.5  4.8u 0.5)
 Rgen    gen     in  10
 Rload   out     0   1k
