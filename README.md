@@ -196,7 +196,10 @@ the same machine earlier the same day, and its processes used 9,817 s of CPU
 against 11,870 s. The macro's rows took 1265 s, its two planted faults 11 s
 and the tests with the layout about 25 s. The drawn core's configuration ran
 beside the macro's and took 133 s. `pulse` runs twice at tt and 3.0 V, once
-for the typical function row and once for the active-current row.
+for the typical function row and once for the active-current row. A last
+clean-clone run at commit 40a488f, whose benches differ from 4197f11 only in
+a comment, took 1369 s with every row as in section 2 and its longest
+`stress` run at 213 s.
 
 On this machine CI does not meet its 15-minute aim, and the longest `stress`
 run is above a third of its 10-minute time-out. Its eight cores give about
