@@ -546,6 +546,48 @@ def test_under_is_no_name_prefix(tmp_path, capsys):
     assert status == 1
 
 
+@pytest.mark.parametrize("block_vds, load_vds", [(3.0, 9.0), (9.0, 3.0)])
+def test_leave_out_measures_the_rest(tmp_path, capsys, block_vds, load_vds):
+    folder = under_case(tmp_path, block_vds, load_vds)
+    status, out, err = run(folder, capsys, "--leave-out", "xblock", "--figures", "vds_max")
+    assert status == 0, err
+    values, where = figures(out)
+    assert values["vds_max"] == pytest.approx(load_vds)
+    assert where["vds_max"].startswith("xload.")
+
+
+def test_leave_out_unknown_instance_fails(tmp_path, capsys):
+    folder = under_case(tmp_path, 3.0, 9.0)
+    status, out, err = run(folder, capsys, "--leave-out", "xpump", "--figures", "vds_max")
+    assert status == 1
+    assert "xpump" in err
+    assert out == ""
+
+
+def test_leave_out_of_every_device_fails(tmp_path, capsys):
+    folder = under_case(tmp_path, 3.0, 9.0)
+    status, out, err = run(folder, capsys, "--under", "xblock", "--leave-out", "xblock",
+                           "--figures", "vds_max")
+    assert status == 1
+    assert out == ""
+
+
+def test_prefix_names_each_figure(tmp_path, capsys):
+    folder = under_case(tmp_path, 3.0, 9.0)
+    status, out, err = run(folder, capsys, "--under", "xblock", "--prefix", "block_",
+                           "--figures", "vds_max")
+    assert status == 0, err
+    assert "block_vds_max = 3" in out
+    assert "\nvds_max" not in "\n" + out
+
+
+def test_prefix_that_is_no_name_fails(tmp_path, capsys):
+    folder = under_case(tmp_path, 3.0, 9.0)
+    status, out, err = run(folder, capsys, "--prefix", "a b", "--figures", "vds_max")
+    assert status == 1
+    assert out == ""
+
+
 # ============================================================================
 # Nodes that the asked figures read
 # ============================================================================

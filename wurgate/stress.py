@@ -47,7 +47,7 @@ class Worst:
 # Devices
 # ============================================================================
 
-def find_devices(netlist_path, search, figures=tuple(FIGURES), under=None):
+def find_devices(netlist_path, search, figures=tuple(FIGURES), under=None, leave_out=()):
     try:
         devices = flatten(load(netlist_path, search), [NFET, PFET])
     except NetlistError as error:
@@ -61,6 +61,16 @@ def find_devices(netlist_path, search, figures=tuple(FIGURES), under=None):
         devices = [device for device in devices if device.name.lower().startswith(prefix)]
         if not devices:
             raise StressError(f"{netlist_path}: no {NFET} or {PFET} under instance {under}")
+
+    # blocks that a row of their own covers
+    for instance in leave_out:
+        prefix = instance.lower() + "."
+        kept = [device for device in devices if not device.name.lower().startswith(prefix)]
+        if len(kept) == len(devices):
+            raise StressError(f"{netlist_path}: no {NFET} or {PFET} under instance {instance}")
+        devices = kept
+    if not devices:
+        raise StressError(f"{netlist_path}: no device left to measure")
     for device in devices:
         if len(device.nodes) != 4:
             raise StressError(f"{device.name}: {len(device.nodes)} terminals, expected d g s b")
@@ -185,14 +195,15 @@ def measure(devices, plots, deep_nwell="vcc", figures=tuple(FIGURES), orient="ne
     return worst
 
 
-def report(worst, figures=tuple(FIGURES)):
+def report(worst, figures=tuple(FIGURES), prefix=""):
     lines = []
     for figure in FIGURES:
         if figure not in figures:
             continue
         entry = worst[figure]
-        lines.append(f"{figure} = {entry.value:.6g}")
-        lines.append(f"{figure} worst: {entry.device} ({entry.terminals}) at {entry.time:.4g} s")
+        name = prefix + figure
+        lines.append(f"{name} = {entry.value:.6g}")
+        lines.append(f"{name} worst: {entry.device} ({entry.terminals}) at {entry.time:.4g} s")
     return "\n".join(lines)
 
 
@@ -227,6 +238,10 @@ def main(argv=None):
                              "each time point, for extracted netlists (default: netlist)")
     parser.add_argument("--under", help="measure only the devices under this instance, "
                                         "such as xdrv (default: every device)")
+    parser.add_argument("--leave-out", action="append", default=[], metavar="INSTANCE",
+                        help="leave out the devices under this instance; may be repeated")
+    parser.add_argument("--prefix", default="",
+                        help="put before each printed figure name, such as tie_")
     args = parser.parse_args(argv)
 
     try:
@@ -239,7 +254,10 @@ def main(argv=None):
         if not netlist_path.is_file():
             raise StressError(f"netlist {netlist_path} not found")
 
-        devices = find_devices(netlist_path, [folder, Path.cwd()], args.figures, args.under)
+        if args.prefix and not args.prefix.replace("_", "").isalnum():
+            raise StressError(f"prefix {args.prefix!r} is not a plain name")
+        devices = find_devices(netlist_path, [folder, Path.cwd()], args.figures, args.under,
+                               args.leave_out)
         try:
             plots = transient_plots(folder / args.raw)
         except RawError as error:
@@ -249,7 +267,7 @@ def main(argv=None):
         print(f"stress: {error}", file=sys.stderr)
         return 1
 
-    print(report(worst, args.figures))
+    print(report(worst, args.figures, args.prefix))
     return 0
 
 
