@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 BENCH   ?= pulse
 
-.PHONY: setup sim bench test pytest layout signoff crossings leak-temp holdup pwell-charge pacing pacing-check injection budget plots pending clean
+.PHONY: setup sim bench test pytest layout signoff crossings leak-temp holdup turnoff pwell-charge pacing pacing-check injection budget plots pending clean
 
 # setup
 setup:
@@ -58,6 +58,10 @@ leak-temp: layout
 # on-resistance hold-up after the clock stops, outside CI
 holdup: layout
 	signoff run sweeps/holdup.toml --only spec -j $(or $(JOBS),2) --out build/holdup
+
+# turn-off over mismatch at every corner, supply and VIN, outside CI
+turnoff: layout
+	signoff run sweeps/turnoff.toml --only spec -j $(or $(JOBS),2) --out build/turnoff
 
 # junction charge at NC per fast falling edge, outside CI
 pwell-charge: layout

@@ -43,13 +43,14 @@ XMD3  P    P    D2   S    sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.
 * While ON is high the lock ties P to S, so an S edge of any rate cannot turn
 * the pull-up on. A dv/dt sensor is not used because it lets slow edges
 * through and would also stop the pull-up from tracking S edges with ON low.
-* Q sits near GND at low S and 2.8 to 3.5 V below S at high S. ON falling
-* releases the lock in about 30 ns, well before the one-shot fires.
+* Q sits near GND at low S and 2.6 to 3.5 V below S at high S. ON falling
+* releases the lock within 100 ns at 9 V, and the one-shot must fire after
+* that, because a lock still on ties P to S and eats the kick.
 XML   P    Q    S    S    sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 0.1 mA at VDS 0.3 V, S 1.5 V
 XRQ   S    Q    GND  sky130_fd_pr__res_high_po W=0.35 L=250
-* 150 fF holds Q to S when the one-shot kicks P through the lock's overlap.
-* Without it Q fell 0.43 V below GND at a turn-off at 0.1 V.
-XCQ   Q    S    sky130_fd_pr__cap_mim_m3_1 W=8.6 L=8.6
+* 50 fF holds Q within 0.08 V of GND when the kick couples through the lock's
+* overlap at low S. At 150 fF the release took 130 ns at ff 85 C.
+XCQ   Q    S    sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XMQ1  Q1   Q1   S    S    sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQ2  Q    Q    Q1   S    sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -71,21 +72,25 @@ XMN0  ONB  ON   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29
 XMP0  ONB  ON   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fire delay, falling edge only
-* 190 ns at ss -20 C and 2.0 V, 80 ns at ff 85 C, after the pull-down release
-XMN1  X1   ONB  Y1   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 335 ns at ss -20 C and 2.0 V, 200 ns at ff 85 C and 4.2 V, twice the lock's
+* release at either. The resistor sits in the drain, so X1 falls as an RC at
+* any supply. With it in the source the NMOS set the current, and at ff 85 C
+* and 4.2 V the one-shot fired at 80 ns into a lock still on, which left the
+* switch carrying milliamperes after a 9 V pulse.
+XMN1  Y1   ONB  GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP1  X1   ONB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR1   Y1   GND  GND  sky130_fd_pr__res_high_po W=0.35 L=280
+XR1   X1   Y1   GND  sky130_fd_pr__res_high_po W=0.35 L=800
 XC1   X1   GND  sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 XMN2  DB   X1   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP2  DB   X1   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * end delay, falling edge only
-* pulse of about 320 ns at ss -20 C and 2.0 V and 150 ns at ff 85 C. At
-* 100 ns the pull-up left the 4.4 mm switch at VSG 0.92 V, still carrying
-* 5 mA, after a 9 V pulse at ff 85 C and 4.2 V.
-XMN3  X2   ONB  Y2   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The pulse ends 1.3 us after ON at ss -20 C and 2.0 V and 0.8 us after it at
+* ff 85 C, three times the 240 ns that the pull-up needs at ss -20 C. Once G
+* has reached S the pull-up carries nothing, so a long pulse costs nothing.
+XMN3  Y2   ONB  GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP3  X2   ONB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR2   Y2   GND  GND  sky130_fd_pr__res_high_po W=0.35 L=1000
+XR2   X2   Y2   GND  sky130_fd_pr__res_high_po W=0.35 L=3000
 XC2   X2   GND  sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 XMN4  EB   X2   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP4  EB   X2   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -370,3 +370,29 @@ step read every figure within 0.01 of the 1 ns one. This is the case of
 section 17, where the one-shot only just lifts the wider switch's gate, so
 the turn-off there has little margin and depends on the step. `pulse` is
 back at its 1 ns step. The margin of that turn-off is not yet measured.
+
+## 23. The one-shot fired into the lock
+
+After a 9 V pulse at ff_hot and 4.2 V the switch still carried milliamperes
+1 us after CTRL fell, on the nominal die at a 5 ns step and on three of six
+mismatch samples at 1 ns. At high S the lock's gate Q sits 2.6 V below S and
+rises back through 250 kohm once ON falls, so the lock was off only 130 ns
+after ON, while the one-shot fired at 80 ns. The lock, still on, tied P to S
+through the kick, the pull-up reached only 1.3 V of VSG and the pulse ended
+with G 0.9 V below S. The fire delay was set by the NMOS with its resistor in
+the source, so it shrank with supply and temperature while the lock's
+release did not.
+
+| Version, ff_hot 4.2 V, VIN 9 V | Lock off | Fire | Turn-off | VSG 0.5 us after CTRL |
+|---|---|---|---|---|
+| resistor in the source, 150 fF on Q | 130 ns | 78 ns | none within 1.5 us | 0.95 V |
+| resistor in the drain, 800 kohm | 131 ns | 203 ns | 242 ns | 0 V |
+| the same with 50 fF on Q | 96 ns | 203 ns | 244 ns | 0 V |
+
+The delays' resistors now sit in the drain, so each delay is an RC at any
+supply, and the fire comes at twice the lock's release at ff_hot (335 ns at
+ss_cold and 2.0 V, where the lock is off at 97 ns). The pulse ends 0.8 to
+1.3 us after ON, three times what the pull-up needs at ss_cold, because a
+pull-up whose G has reached S carries nothing. The figures come from the
+`turnoff` bench, rerun by a scratch copy of its deck with the one-shot's
+nodes saved.
