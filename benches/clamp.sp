@@ -16,7 +16,9 @@ Rctrl   ctrl_s  ctrl 1k
 * near 1 V the copy path is out of headroom and the stack alone holds VSG
 * Each step takes 0.1 us and each level is held 0.1 us. At 4.2 V VSG settles
 * within it; at 2.0 V, where VNEG limits G, VSG is still falling at the end.
-Vgen    gen     0   pwl(0 9  3.9u 9  4.0u 2.0  4.2u 2.0  4.3u 1.5  4.4u 1.5  4.5u 1.0  4.6u 1.0  4.7u 0.5  4.8u 0.5)
+* The clamp voltage is read 1.7 us after CTRL, 0.4 us after the slowest
+* settling. VSG still falls by about 40 mV in the next 0.6 us.
+Vgen    gen     0   pwl(0 9  3.3u 9  3.4u 2.0  3.6u 2.0  3.7u 1.5  3.8u 1.5  3.9u 1.0  4.0u 1.0  4.1u 0.5  4.2u 0.5)
 Rgen    gen     in  10
 Rload   out     0   1k
 
@@ -27,21 +29,21 @@ XDUT    in out ctrl en clk vcc 0 wurgate
 .option method=gear klu
 .control
 set num_threads=1
-tran 5n 4.8u
+tran 5n 4.2u
 write clamp.raw
 
 let vsg = v(xdut.s) - v(xdut.g)
 meas tran t_on when v(ctrl)=1.0 rise=1
-meas tran vclamp find vsg at=3.8u
+meas tran vclamp find vsg at=3.2u
 let band = abs(vsg - vclamp)/vclamp - 0.05
-meas tran t_settle when band=0 cross=last from=1.5u to=3.9u
+meas tran t_settle when band=0 cross=last from=1.5u to=3.3u
 let settle_us = (t_settle - t_on)*1e6
 echo "settle_us = $&settle_us"
 echo "vclamp = $&vclamp"
-meas tran vsg_2v0 find vsg at=4.19u
-meas tran vsg_1v5 find vsg at=4.39u
-meas tran vsg_1v0 find vsg at=4.59u
-meas tran vsg_0v5 find vsg at=4.79u
-meas tran vsg_peak max vsg from=1.5u to=4.8u
+meas tran vsg_2v0 find vsg at=3.59u
+meas tran vsg_1v5 find vsg at=3.79u
+meas tran vsg_1v0 find vsg at=3.99u
+meas tran vsg_0v5 find vsg at=4.19u
+meas tran vsg_peak max vsg from=1.5u to=4.2u
 .endc
 .end

@@ -30,7 +30,11 @@ Rload   out     0   1k
 
 XDUT    in out ctrl en clk vcc 0 wurgate
 
-.option klu
+* The VCC current needs the 1 ns limit: a 2 ns limit read it 20 to 30 % high
+* at 4.2 V against a 0.25 ns, trtol 1 reference. At the 1 ns limit trtol 15
+* reads it 2 to 5 % high, where the default trtol read it up to 31 % high, and
+* moves every other figure by under 1 %.
+.option klu trtol=15
 .control
 set num_threads=1
 save v(in) v(out) v(ctrl) i(Vcc) i(Vgen)

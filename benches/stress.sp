@@ -14,6 +14,8 @@ Rclk    clk_s   clk 1k
 *   8.3  IN 9 to 0.1 V in 100 ns, closed     8.7  IN 0.1 to 9 V in 100 ns, closed
 *   9.0  closed sweep 2.0 1.5 1.0 0.5 V      9.8  back to 9 V, open at 10.2
 *   11.7 close at 9 V, EN dropped at 12.7, CTRL low at 13.3
+* The IN step at 6.2 us, 9 V in 100 ns with S low, is the open switch's edge at
+* the greatest rate that the datasheet allows.
 * The first close lasts 2.5 us and the second 1.5 us before the step to 0.1 V,
 * because the pull-up gate and the clamp are still settling before then and
 * a shorter close moves the well figures.
