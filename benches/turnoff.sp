@@ -30,13 +30,16 @@ XDUT    in out ctrl en clk vcc 0 wurgate
 .control
 set num_threads=1
 save v(out) v(ctrl) v(xdut.s) v(xdut.g) v(xdut.xtie.p) v(xdut.xtie.q) v(xdut.xtie.k)
-tran 5n 2.8u
+tran 5n 3.3u
 write turnoff.raw
 
-* turn-off to 10 uA, and the VSG left 0.5 us after CTRL falls
+* turn-off to the last time the current is above 10 uA, and the VSG left
+* 0.5 us after CTRL falls
+* The run goes on past the end of the tie's pull-up pulse, 1.3 us after CTRL
+* at ss_cold, because K's rise at that end steps S and couples into OUT.
 let vsg = v(xdut.s) - v(xdut.g)
 meas tran t_fall when v(ctrl)=1.0 fall=1
-meas tran t_10u when v(out)=0.01 fall=1 from=1.6u
+meas tran t_10u when v(out)=0.01 cross=last from=1.6u
 let t_half = t_fall + 0.5u
 meas tran vsg_late find vsg at=$&t_half
 meas tran vsg_on find vsg at=1.5u

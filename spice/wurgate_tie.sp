@@ -120,7 +120,13 @@ XMP9  KB   N3   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32
 * about 3 V. Kicked by the whole 4.2 V, the pull-up drew enough charge from S
 * to take an open switch 0.36 V below GND.
 XMN10 K    KB   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=4  L=2   ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 60 uA at 2.0 V, 0.5 mA at 4.2 V
-XMP10 K    KB   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ 0.1 mA at 0.25 V drop
+* The pulse ends through 100 kohm, so K rises in about 150 ns. A fast rise
+* lifted P 1 V over S, and the step that S took through the drain junctions
+* reached OUT as a 30 uA spike 1.3 us after CTRL fell. XMP11 keeps K stiff
+* while ON is high.
+XMP10 KR   KB   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRK   KR   K    GND  sky130_fd_pr__res_high_po W=0.35 L=100
+XMP11 K    ONB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ 0.1 mA at 0.25 V drop
 XMKF1 KF   KF   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=100 L=0.5 ad=29 as=29 pd=200.58 ps=200.58
 XMKF2 K    K    KF   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=100 L=0.5 ad=29 as=29 pd=200.58 ps=200.58
 

@@ -396,3 +396,12 @@ ss_cold and 2.0 V, where the lock is off at 97 ns). The pulse ends 0.8 to
 pull-up whose G has reached S carries nothing. The figures come from the
 `turnoff` bench, rerun by a scratch copy of its deck with the one-shot's
 nodes saved.
+
+The longer pulse moved a second edge past the limit. When K rose at its end,
+1.3 us after CTRL at ss_cold and 4.2 V, P had drifted back towards S and was
+lifted 1.1 V above it, the drain junctions of the clamp and the lock stepped
+S by about 50 mV, and OUT saw a 30 uA spike for 3 ns (0.4 pC). The first
+crossing of 10 uA, which the bench then read, did not show it. K now rises
+through 100 kohm at the end of the pulse, in about 150 ns, and a PMOS gated
+by ON keeps K stiff while ON is high. The spike is 4.2 uA, and the bench
+reads the last crossing over 1.7 us after CTRL.
