@@ -18,7 +18,7 @@ XSW    IN   OUT  G    S                 wurgate_switch
 XCL    S    G    PD   VCC  GND  VNEG    wurgate_clamp
 XDR    G    PD   DRV  BST  VNEG GND  VCC  wurgate_driver
 XSH    ON   DRV  DRVB VCC  GND  VNEG    wurgate_shifter
-XWIN   ON   WIN  VCC  GND               wurgate_window
+XWIN   ON   DRV  WIN  VCC  GND  VNEG    wurgate_window
 XSB    WIN  BST  BSTB VCC  GND  VNEG    wurgate_shifter
 XTIE   S    G    ON   WIN  VCC  GND     wurgate_tie
 XPU    CLK  ON   VCC  GND  VNEG         wurgate_pump
