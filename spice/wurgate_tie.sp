@@ -162,7 +162,7 @@ XMG8  FEN  NA   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58
 XMG9  FEN  WINB FS   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMG10 FS   NA   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 30 fF holds the stack node, because NA falling while WIN is high kicked FS
-* 0.5 V below GND through XMG10's gate
+* up to 0.6 V below GND through XMG10's gate
 XCFS  FS   GND  sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XMG11 FENB FEN  GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMG12 FENB FEN  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
