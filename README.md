@@ -14,9 +14,11 @@ VNEG. A stack of three diode-connected PMOS from S to G starts to conduct as
 VSG nears 3.5 V; its current is copied through the GND and VCC domains into a
 mirror that starves the pull-down, so VSG settles a fixed, untrimmed clamp
 voltage below S at any stimulus level. The strong pull-down is on only for a
-slew window of about 1 us after CTRL rises. A hold mirror of 8 to 20 uA then
-keeps G down, and wherever S is too low for the copy path the stack absorbs
-that small current, so little of the stimulus leaves the IN to OUT path. When
+slew window of about 1 us, which starts once VNEG is a threshold below GND and
+the ON shifter has switched, so a power-up with CTRL high is served too. A
+hold mirror of 8 to 20 uA then keeps G down, and wherever S is too low for the
+copy path the stack absorbs that small current, so little of the stimulus
+leaves the IN to OUT path. When
 CTRL falls, the shifters release the pull-down, a one-shot fires a
 capacitively coupled pull-up that lifts G to S, and a resistor then holds VGS
 at 0 with no static current. Around both edges, while the slew window or the
@@ -63,7 +65,7 @@ The macro is split into the blocks below, one SPICE subcircuit a file in
                      |     +------^---------------^----------+
                      |            | DRV           | BST (VNEG..GND)
                      +---> wurgate_shifter        |
-                     |                            |
+                     |            | DRV           |
                      +---> wurgate_window --> wurgate_shifter
                      |     (slew window)  WIN --> wurgate_tie (S floor)
     CLK o------------+---> wurgate_pump ----> VNEG = -VCC while ON
@@ -78,7 +80,7 @@ The ports of each block are given below.
 | `wurgate_clamp` | S G PD VCC GND VNEG | stack, cascoded 1:10 copy, GND diode, VCC and VNEG mirrors, 29 pF compensation (drawn) |
 | `wurgate_driver` | G PD DRV BST VNEG GND VCC | W 100 cascode in its own p-well, GND-gated PMOS keeper, W 5 slew pull-down with 200 kohm PD bias and two-diode limit, hold mirror with a clamped feed (drawn) |
 | `wurgate_shifter` | A Y YB VCC GND VNEG | current injected from VCC into a VNEG-domain mirror, resistor load, buffers; one for ON (DRV), one for the slew window (BST) (drawn) |
-| `wurgate_window` | ON WIN VCC GND | 800 kohm and 2.2 pF delay on ON rising, reset on ON falling, WIN = ON and not delayed ON |
+| `wurgate_window` | ON DRV WIN VCC GND VNEG | armed by ON once DRV stands a threshold above VNEG (NMOS into VNEG from a 2 Mohm load, ratioed reader), 880 kohm and 2.2 pF delay on arming, reset on ON falling, WIN = armed and not delayed |
 | `wurgate_tie` | S G ON WIN VCC GND | 1.5 Mohm hold, W 60 pull-up, 1.15 pF coupling with the kick held near 2.7 V, three-diode gate clamp, ON-gated lock with a Widlar sink, one-shot, 10 pF S reservoir, S floor (W 100 NMOS from VCC) during the slew window and the turn-off |
 | `wurgate_pump` | CLK ON VCC GND VNEG | clock gate, two-phase drive, 200 pF flying capacitor, 120 pF reservoir, park resistors |
 

@@ -27,13 +27,15 @@ through the GND and VCC domains into a mirror that starves the pull-down, so
 VSG settles a fixed clamp voltage below S at any stimulus level. Where S is
 too low for that, G stops at VNEG and VSG is S + VCC.
 
-The strong pull-down is on only for a slew window of about 1.2 us after CTRL
-rises. A hold mirror of 8 to 20 uA then keeps G down, and the stack absorbs
-that small current where the clamp holds, so little of the stimulus leaves the
-IN to OUT path. When CTRL falls, the shifters release the pull-down, a
-one-shot fires a capacitively coupled pull-up that lifts G to S, and a
-1.5 Mohm resistor then holds VGS at 0 with no static current. The pump runs
-only while CTRL and EN are high, from the 10 MHz CLK.
+The strong pull-down is on only for a slew window of about 1.2 us, which
+starts once the pump has taken VNEG a threshold below GND and the ON shifter
+has switched, so it also serves a power-up with CTRL already high. A hold
+mirror of 8 to 20 uA then keeps G down, and the stack absorbs that small
+current where the clamp holds, so little of the stimulus leaves the IN to OUT
+path. When CTRL falls, the shifters release the pull-down, a one-shot fires a
+capacitively coupled pull-up that lifts G to S, and a 1.5 Mohm resistor then
+holds VGS at 0 with no static current. The pump runs only while CTRL and EN
+are high, from the 10 MHz CLK.
 
 Until G is a threshold below S, the gate and the 29 pF compensation capacitor
 draw their charge from S, and at low VIN only the switch's drain junctions
@@ -70,7 +72,7 @@ The macro is split into the blocks below, one SPICE subcircuit a file in
                      |     +------^---------------^----------+
                      |            | DRV           | BST (VNEG..GND)
                      +---> wurgate_shifter        |
-                     |                            |
+                     |            | DRV           |
                      +---> wurgate_window --> wurgate_shifter
                      |     (slew window)  WIN --> wurgate_tie (S floor)
     CLK o------------+---> wurgate_pump ----> VNEG = -VCC while ON
@@ -85,8 +87,8 @@ The blocks and their ports are listed below.
 | `wurgate_clamp` | S G PD VCC GND VNEG | stack, cascoded 1:10 copy, GND diode, VCC and VNEG mirrors, 29 pF compensation (drawn) |
 | `wurgate_driver` | G PD DRV BST VNEG GND VCC | W 100 cascode in its own p-well, GND-gated PMOS keeper, W 5 slew pull-down with 200 kohm PD bias and two-diode limit, hold mirror with a clamped feed (drawn) |
 | `wurgate_shifter` | A Y YB VCC GND VNEG | current injected from VCC into a VNEG-domain mirror, resistor load, buffers; one for ON (DRV), one for the slew window (BST) (drawn) |
-| `wurgate_window` | ON WIN VCC GND | 800 kohm and 2.2 pF delay on ON rising, reset on ON falling, WIN = ON and not delayed ON |
-| `wurgate_tie` | S G ON VCC GND | 1.5 Mohm hold, W 60 pull-up, 1.15 pF coupling, three-diode gate clamp, ON-gated lock with a Widlar sink, one-shot, 10 pF S reservoir |
+| `wurgate_window` | ON DRV WIN VCC GND VNEG | armed by ON once DRV stands a threshold above VNEG (NMOS into VNEG from a 2 Mohm load, ratioed reader), 880 kohm and 2.2 pF delay on arming, reset on ON falling, WIN = armed and not delayed |
+| `wurgate_tie` | S G ON WIN VCC GND | 1.5 Mohm hold, W 60 pull-up, 1.15 pF coupling, three-diode gate clamp, ON-gated lock with a Widlar sink, one-shot, 10 pF S reservoir, S floor (W 100 NMOS from VCC) during the slew window and the turn-off |
 | `wurgate_pump` | CLK ON VCC GND VNEG | clock gate, two-phase drive, 200 pF flying capacitor, 120 pF reservoir |
 
 ## 3. Pins
@@ -155,9 +157,40 @@ The timing figures are read on the pulses of the `pulse` bench (electrode
 | Wake-up, model | the same, VCC 2.0 V | 0.59 | 0.65 | 0.80 | us | model | `signoff sim signoff/wurgate.toml model --corner ss_hot` |
 | Turn-off | CTRL falling to switch current under 10 uA | 0.14 | 0.17 | 0.36 | us | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_cold` |
 | Clamp settling | VCC ramp with VIN at 9 V, then CTRL, to 5 % of the clamp voltage | 0.50 | | 1.30 | us | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_hot` |
-| Slew window | ON rising to the end of the strong pull-down, VCC 2.0 V | | 1.16 | | us | model deck `window` | `signoff sim signoff/wurgate.toml model --corner tt` |
+| Power-up with CTRL high | VCC good to on-resistance within twice its final value, VIN 0.1 V, VCC 0 to 2.0 or 4.2 V in 10 us | 0 | 0 | 0 | us | extracted core | `signoff sim signoff/wurgate.toml close --corner ss_cold` |
+| Slew window | arming (ON high and DRV switched) to the end of the strong pull-down, VCC 2.0 V | | 1.16 | | us | model deck `window` | `signoff sim signoff/wurgate.toml model --corner tt` |
 
-#### 4.2.1 Clock loss while closed
+#### 4.2.1 Power-up with CTRL high
+
+CTRL may already be high when the battery is connected. The `close` bench
+ramps VCC from 0 to its final value in 10 us with CTRL, EN and CLK following
+VCC through 1 kohm, and VIN at 0.1 V through 10 ohm into 1 kohm. The pump
+starts near 1.35 V at ss_cold, and the slew window waits until VNEG is a
+threshold below GND and the ON shifter has switched, so the gate slews while
+VCC is still rising and S stays above the `nwell_close` limit. At every corner
+and both supplies the switch is within twice its final on-resistance before
+VCC reaches its final value, so the power-up time (`powerup_us`, from VCC good)
+is 0.
+
+The table below gives the time on the ramp at which the switch got there, VCC
+at that moment and the on-resistance at 12 us (extracted core, `signoff sim
+signoff/wurgate.toml close --corner tt,ss_cold,ss_hot,ff_hot --at
+vdd=2.0,4.2 --samples 0`).
+
+| Corner | VCC (V) | Within twice final at (us) | VCC then (V) | Power-up time (us) | On-resistance at 12 us (ohm) |
+|---|---|---|---|---|---|
+| tt      | 2.0 | 8.11 | 1.62 | 0 | 7.59 |
+| tt      | 4.2 | 4.78 | 2.01 | 0 | 4.85 |
+| ss_cold | 2.0 | 8.69 | 1.74 | 0 | 7.04 |
+| ss_cold | 4.2 | 5.18 | 2.18 | 0 | 4.00 |
+| ss_hot  | 2.0 | 8.33 | 1.67 | 0 | 9.30 |
+| ss_hot  | 4.2 | 4.89 | 2.05 | 0 | 6.32 |
+| ff_hot  | 2.0 | 8.52 | 1.70 | 0 | 8.90 |
+| ff_hot  | 4.2 | 4.31 | 1.81 | 0 | 6.28 |
+
+Slower ramps were not run.
+
+#### 4.2.2 Clock loss while closed
 
 VNEG is held only while CLK runs. If the clock stops while CTRL stays high,
 the driver and the clamp's mirrors discharge the pump's reservoir and VNEG
@@ -214,7 +247,8 @@ pulse) and the start-up of the `clamp` bench.
 | VGD, any 5 V device | every state and transient | 8.88 | | 8.90 | V | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
 | VDS, any 5 V device | every state and transient | 9.06 | 9.14 (4.2 V) | 9.24 | V | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
 | Clamp loop phase margin | slew window, VIN 1, 5 and 9 V | 64.9 | | 95.8 | deg | extracted core | `signoff sim signoff/wurgate.toml loop --corner ss_cold` |
-| Lowest n-well voltage at a close or open | VIN 0.1 V, from rest and after 0.3 and 0.8 us pulses, 10 ohm and 1 Mohm generators | -0.074 | | -0.019 | V | extracted core | `signoff sim signoff/wurgate.toml close --corner ss_cold` |
+| Lowest n-well voltage at a close or open | VIN 0.1 V, from rest and after 0.3 and 0.8 us pulses, 10 ohm and 1 Mohm generators, and at power-up with CTRL high | -0.074 | | -0.020 | V | extracted core | `signoff sim signoff/wurgate.toml close --corner ss_cold` |
+| n+ forward bias in the tie | the same closes and opens | 0.18 | | 0.49 | V | extracted core | `signoff sim signoff/wurgate.toml close --corner ss_cold` |
 
 ### 4.4 Supply
 
@@ -578,7 +612,7 @@ The pictures are drawn by `make plots` (`wurgate/layout_png.py`).
 
 ## 10. Unmet rows
 
-One binding row and one project row are not met, and the two stretch rows are missed. They are
+One binding row and two project rows are not met, and the two stretch rows are missed. They are
 listed below with their best figure, from `signoff run signoff/wurgate.toml`,
 and stand in `signoff/pending`, which CI prints.
 
@@ -586,6 +620,7 @@ and stand in `signoff/pending`, which CI prints.
 |---|---|---|---|---|
 | Open-switch leakage (binding) | 2 uA | 2.66 uA | ff_hot | Out of reach with this device. Nearly all of it is GIDL of the blocking device, 0.56 nA per um of width at L 0.6 um and 8.6 V from drain to gate in the kit's model, and a pair inside the 10 ohm on-resistance row with its 0.7 ohm of wiring leaks at least 2.16 uA. Four attempts are recorded in the design failures, section 10, and in `doc/attempts/leak_*.md`. |
 | n+ forward bias to its p-well (project) | 0.3 V | 0.85 V | ss_cold, 2.0 V | A 9 V to 0.1 V generator step in 100 ns with the switch closed carries G below VNEG, and the pull-down's drain junction conducts that charge back. At 4.2 V the worst is 0.30 V on the pump's bottom-plate switch at its first transfers. Four attempts, the analysis and the junction's charge per fall (14.3 pC at ss_cold, 2.0 V) are recorded in the design failures, section 11, and in `doc/attempts/pwell_forward_*.md`. |
+| n+ forward bias in the tie (project) | 0.3 V | 0.49 V | ss_cold, 4.2 V | When ON rises, the one-shot's input inverter kicks the source node of its fire delay NMOS below GND through the gate, 0.35 to 0.49 V at 4.2 V and under 0.24 V at 2.0 V. The S floor's devices read 0.15 V. A scratch run with 30 fF from that node and from the end delay's source node to GND read 0.21 V at ss_cold, 4.2 V. |
 | On-resistance, tt, 2.0 V (stretch) | 5 ohm | 7.08 ohm | tt | The switch width is set by the leakage; 5 ohm would need about twice the width and twice the leakage. |
 | Wake-up (stretch) | 0.5 us | 0.89 us | ss_hot, 2.0 V | The pump must first take VNEG to about -1.5 V before the pull-down conducts, and the slew of 70 pF at 0.23 mA follows. |
 

@@ -370,3 +370,64 @@ step read every figure within 0.01 of the 1 ns one. This is the case of
 section 17, where the one-shot only just lifts the wider switch's gate, so
 the turn-off there has little margin and depends on the step. `pulse` is
 back at its 1 ns step. The margin of that turn-off is not yet measured.
+
+## 23. S below GND at power-up with CTRL high
+
+With CTRL high while VCC ramped from 0 to 2.0 V in 10 us (CTRL, EN and CLK
+following VCC through 1 kohm, VIN 0.1 V through 10 ohm into 1 kohm), S went
+to -0.370 V at ss_cold, and the switch was still at 48 ohm 5.5 us after VCC
+had reached 2.0 V (a copy of the `close` run folder with the ramp alone, run
+to 16 us). ON rose with VCC near 1 V, and the slew window, timed from
+ON, ran from 5.5 to 7.5 us while VCC was 1.1 to 1.5 V. At ss_cold the pump
+starts only near 1.35 V, so VNEG had not reached the shifters' threshold, BST
+never rose and the S floor was off again by the time the hold shifter
+switched. The hold mirror alone then pulled G down, and the gate's charge
+came through the switch's drain junctions as in section 21.
+
+The window is now armed by ON and DRV together. An NMOS with its gate on DRV
+and its source on VNEG pulls a 2 Mohm load from VCC down once DRV stands a
+threshold above VNEG, which happens only after the pump has run and the hold
+shifter has switched. That node swings down to VNEG, so only NMOS gates read
+it, through a ratioed stage that ON falling resets at once. The load draws 2
+to 4 uA from VCC into VNEG while the switch is closed. The window's length is
+unchanged, and at a close from rest it now starts when G starts to fall
+rather than at CTRL.
+
+`close` has the power-up as a third transient, so the row `nwell_close`
+covers it. The figures below come from `signoff sim signoff/wurgate.toml
+close --corner tt,ss_cold,ss_hot,ff_hot --at vdd=2.0,4.2 --samples 0`, before
+and after the change. The lowest n-well voltage is taken over all three
+transients, and the switch is closed when it is within twice its on-resistance
+at the end of the ramp's transient.
+
+| Corner | VCC (V) | Lowest n-well, before (V) | Lowest n-well, after (V) | Closed, before (us) | Closed, after (us) |
+|---|---|---|---|---|---|
+| tt      | 2.0 | -0.279 | -0.066 | open at 12 us | 8.11 |
+| tt      | 4.2 | -0.099 | -0.040 | 8.60 | 4.78 |
+| ss_cold | 2.0 | -0.370 | -0.074 | open at 12 us | 8.69 |
+| ss_cold | 4.2 | -0.050 | -0.051 | 6.43 | 5.18 |
+| ss_hot  | 2.0 | -0.215 | -0.066 | open at 12 us | 8.33 |
+| ss_hot  | 4.2 | -0.038 | -0.038 | 6.64 | 4.89 |
+| ff_hot  | 2.0 | -0.171 | -0.047 | 25 ohm at 12 us | 8.52 |
+| ff_hot  | 4.2 | -0.167 | -0.020 | 8.45 | 4.31 |
+
+VCC is good at 10 us, so after the change the power-up time from VCC good is 0
+at every corner.
+
+## 24. Floor enable stack node kicked below GND
+
+When ON fell inside the slew window, XMG9 of the S floor's enable was off, and
+NA's fall coupled the stack node FS below GND through XMG10's gate. XMG9's
+source was forward biased to its p-well by 0.35 to 0.62 V over the corners
+(`close`, the command of section 23), most at ss_cold and 4.2 V. `close` had
+no figure for it, so it now also measures the tie's devices alone
+(`tie_pwell_forward_max`), and the row `tie_forward` holds them at 0.3 V.
+30 fF from FS to GND, as on the one-shot's stack nodes N6A and N6B, brings
+XMG9 down to 0.15 V at ss_cold and 4.2 V.
+
+The new row also shows the one-shot's fire delay. When ON rises, ONB falls
+and kicks the source node Y1 of XMN1 below GND through its gate, 0.35 to
+0.49 V at 4.2 V and under 0.24 V at 2.0 V. With 30 fF from Y1 and from the end
+delay's Y2 to GND, a scratch copy of the ss_cold, 4.2 V run folder read 0.21 V
+for the whole tie. That change belongs to the one-shot, so the row stays open
+in `signoff/pending` until it is made.
