@@ -189,7 +189,7 @@ vdd=2.0,4.2 --samples 0`).
 | ff_hot  | 4.2 | 4.31 | 1.81 | 0 | 6.28 |
 
 On a 30 us ramp to 2.0 V at ss_cold, run on a copy of the `close` run folder
-with the ramp alone, the window started with VCC at 1.42 V, S stayed above
+with the ramp alone, the window started with VCC at 1.40 V, S stayed above
 -0.038 V and the switch was within twice its final on-resistance at 23.0 us,
 with VCC at 1.53 V.
 
