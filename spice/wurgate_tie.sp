@@ -80,6 +80,9 @@ XMP0  ONB  ON   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58
 XMN1  Y1   ONB  GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP1  X1   ONB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XR1   X1   Y1   GND  sky130_fd_pr__res_high_po W=0.35 L=800
+* ON rising turns XMN1 off and its gate kicks Y1 below GND; 30 fF holds it
+* under 0.3 V of forward bias, as on the pulse gate's stack nodes
+XCY1  Y1   GND  sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XC1   X1   GND  sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 XMN2  DB   X1   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP2  DB   X1   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -91,6 +94,7 @@ XMP2  DB   X1   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58
 XMN3  Y2   ONB  GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP3  X2   ONB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XR2   X2   Y2   GND  sky130_fd_pr__res_high_po W=0.35 L=3000
+XCY2  Y2   GND  sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XC2   X2   GND  sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 XMN4  EB   X2   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP4  EB   X2   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

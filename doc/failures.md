@@ -462,7 +462,9 @@ XMG9 down to 0.15 V at ss_cold and 4.2 V.
 
 The new row also shows the one-shot's fire delay. When ON rises, ONB falls
 and kicks the source node Y1 of XMN1 below GND through its gate, 0.35 to
-0.49 V at 4.2 V and under 0.24 V at 2.0 V. With 30 fF from Y1 and from the end
-delay's Y2 to GND, a scratch copy of the ss_cold, 4.2 V run folder read 0.21 V
-for the whole tie. That change belongs to the one-shot, so the row stays open
-in `signoff/pending` until it is made.
+0.49 V at 4.2 V and under 0.24 V at 2.0 V. The one-shot of section 23 has
+its delay resistors in the drain, so Y1 and Y2 are now the drains of XMN1 and
+XMN3, and ON rising still kicks them below GND (0.25 V on XMN1 at ss_cold and
+4.2 V). 30 fF from each to GND, as on N6A and N6B, leaves the tie at 0.21 to
+0.24 V at 4.2 V, now on the pulse gate's XMN7 (`close` at tt, ss_cold and
+ff_hot, 4.2 V).
