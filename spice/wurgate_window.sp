@@ -19,8 +19,9 @@ XRR   VCC  RN   GND  sky130_fd_pr__res_high_po W=0.35 L=2000  $ 2 Mohm, 2 to 4 u
 XMRD  RN   DRV  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RN swings from VCC down to VNEG, so it drives NMOS gates only. The arm node
-* is ratioed: the long PMOS loses to XMRN while RN is high.
-XMRU  ARM  ONB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+* is ratioed: XMRU loses to XMRN while RN is high. At L 4 its channel charge
+* kicked ARM 0.44 V above VCC as ON fell (ff 85 C, 4.2 V).
+XMRU  ARM  ONB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRN  ARM  RN   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRF  ARM  ONB  GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ ON falling disarms at once
 XMN6  ARMB ARM  GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

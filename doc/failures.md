@@ -391,7 +391,10 @@ shifter has switched. That node swings down to VNEG, so only NMOS gates read
 it, through a ratioed stage that ON falling resets at once. The load draws 2
 to 4 uA from VCC into VNEG while the switch is closed. The window's length is
 unchanged, and at a close from rest it now starts when G starts to fall
-rather than at CTRL.
+rather than at CTRL. The ratioed stage's PMOS was first L 4, and its channel
+charge kicked the arm node 0.44 V above VCC when ON fell, which `stress` read
+as 4.64 V from gate to source on the next inverter at ff_hot and 4.2 V. At L 1
+the worst is the pump's 4.56 V again.
 
 `close` has the power-up as a third transient, so the row `nwell_close`
 covers it. The figures below come from `signoff sim signoff/wurgate.toml
