@@ -179,13 +179,13 @@ vdd=2.0,4.2 --samples 0`).
 
 | Corner | VCC (V) | Within twice final at (us) | VCC then (V) | Power-up time (us) | On-resistance at 12 us (ohm) |
 |---|---|---|---|---|---|
-| tt      | 2.0 | 8.11 | 1.62 | 0 | 7.59 |
-| tt      | 4.2 | 4.78 | 2.01 | 0 | 4.85 |
+| tt      | 2.0 | 8.11 | 1.62 | 0 | 7.60 |
+| tt      | 4.2 | 4.71 | 1.98 | 0 | 4.85 |
 | ss_cold | 2.0 | 8.69 | 1.74 | 0 | 7.04 |
 | ss_cold | 4.2 | 5.18 | 2.18 | 0 | 4.00 |
-| ss_hot  | 2.0 | 8.33 | 1.67 | 0 | 9.30 |
+| ss_hot  | 2.0 | 8.32 | 1.66 | 0 | 9.31 |
 | ss_hot  | 4.2 | 4.89 | 2.05 | 0 | 6.32 |
-| ff_hot  | 2.0 | 8.52 | 1.70 | 0 | 8.90 |
+| ff_hot  | 2.0 | 8.60 | 1.72 | 0 | 8.98 |
 | ff_hot  | 4.2 | 4.31 | 1.81 | 0 | 6.28 |
 
 On a 30 us ramp to 2.0 V at ss_cold, run on a copy of the `close` run folder

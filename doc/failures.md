@@ -405,13 +405,13 @@ at the end of the ramp's transient.
 
 | Corner | VCC (V) | Lowest n-well, before (V) | Lowest n-well, after (V) | Closed, before (us) | Closed, after (us) |
 |---|---|---|---|---|---|
-| tt      | 2.0 | -0.279 | -0.066 | open at 12 us | 8.11 |
-| tt      | 4.2 | -0.099 | -0.040 | 8.60 | 4.78 |
+| tt      | 2.0 | -0.279 | -0.065 | open at 12 us | 8.11 |
+| tt      | 4.2 | -0.099 | -0.040 | 8.60 | 4.71 |
 | ss_cold | 2.0 | -0.370 | -0.074 | open at 12 us | 8.69 |
 | ss_cold | 4.2 | -0.050 | -0.051 | 6.43 | 5.18 |
-| ss_hot  | 2.0 | -0.215 | -0.066 | open at 12 us | 8.33 |
+| ss_hot  | 2.0 | -0.215 | -0.066 | open at 12 us | 8.32 |
 | ss_hot  | 4.2 | -0.038 | -0.038 | 6.64 | 4.89 |
-| ff_hot  | 2.0 | -0.171 | -0.047 | 25 ohm at 12 us | 8.52 |
+| ff_hot  | 2.0 | -0.171 | -0.047 | 25 ohm at 12 us | 8.60 |
 | ff_hot  | 4.2 | -0.167 | -0.020 | 8.45 | 4.31 |
 
 VCC is good at 10 us, so after the change the power-up time from VCC good is 0
