@@ -623,7 +623,6 @@ and stand in `signoff/pending`, which CI prints.
 |---|---|---|---|---|
 | Open-switch leakage (binding) | 2 uA | 2.66 uA | ff_hot | Out of reach with this device. Nearly all of it is GIDL of the blocking device, 0.56 nA per um of width at L 0.6 um and 8.6 V from drain to gate in the kit's model, and a pair inside the 10 ohm on-resistance row with its 0.7 ohm of wiring leaks at least 2.16 uA. Four attempts are recorded in the design failures, section 10, and in `doc/attempts/leak_*.md`. |
 | n+ forward bias to its p-well (project) | 0.3 V | 0.85 V | ss_cold, 2.0 V | A 9 V to 0.1 V generator step in 100 ns with the switch closed carries G below VNEG, and the pull-down's drain junction conducts that charge back. At 4.2 V the worst is 0.30 V on the pump's bottom-plate switch at its first transfers. Four attempts, the analysis and the junction's charge per fall (14.3 pC at ss_cold, 2.0 V) are recorded in the design failures, section 11, and in `doc/attempts/pwell_forward_*.md`. |
-| n+ forward bias in the tie (project) | 0.3 V | 0.49 V | ss_cold, 4.2 V | When ON rises, the one-shot's input inverter kicks the source node of its fire delay NMOS below GND through the gate, 0.35 to 0.49 V at 4.2 V and under 0.24 V at 2.0 V. The S floor's devices read 0.15 V. A scratch run with 30 fF from that node and from the end delay's source node to GND read 0.21 V at ss_cold, 4.2 V. |
 | On-resistance, tt, 2.0 V (stretch) | 5 ohm | 7.08 ohm | tt | The switch width is set by the leakage; 5 ohm would need about twice the width and twice the leakage. |
 | Wake-up (stretch) | 0.5 us | 0.89 us | ss_hot, 2.0 V | The pump must first take VNEG to about -1.5 V before the pull-down conducts, and the slew of 70 pF at 0.23 mA follows. |
 

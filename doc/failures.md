@@ -463,9 +463,10 @@ no figure for it, so it now also measures the tie's devices alone
 30 fF from FS to GND, as on the one-shot's stack nodes N6A and N6B, brings
 XMG9 down to 0.15 V at ss_cold and 4.2 V.
 
-The new row also shows the one-shot's fire delay. When ON rises, ONB falls
-and kicks the source node Y1 of XMN1 below GND through its gate, 0.35 to
-0.49 V at 4.2 V and under 0.24 V at 2.0 V. The one-shot of section 23 has
+The new row also showed the one-shot as it was before section 23. When ON
+rose, ONB fell and kicked the source node Y1 of XMN1 below GND through its
+gate, 0.35 to 0.49 V at 4.2 V and under 0.24 V at 2.0 V. The one-shot of
+section 23 has
 its delay resistors in the drain, so Y1 and Y2 are now the drains of XMN1 and
 XMN3, and ON rising still kicks them below GND (0.25 V on XMN1 at ss_cold and
 4.2 V). 30 fF from each to GND, as on N6A and N6B, leaves the tie at 0.21 to
