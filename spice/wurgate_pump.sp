@@ -7,18 +7,41 @@
 * Clock gate and phase select
 * ----------------------------------------------------------------------------
 
+* run, ON with a delayed fall
+* RUN falls 0.2 to 0.35 us after ON at 4.2 V, so the pump keeps pumping while
+* the driver still releases switch gate charge into VNEG after an open. A
+* stopped pump would leave its capacitively held VNEG-side gates below VNEG.
+XN43   on_b                  ON                GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+XP43   on_b                  ON                VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=4   L=0.5 ad=1.16 as=1.16 pd=8.58   ps=8.58
+XN47   run_hold              on_b              run_tail              GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+* XP47 is wide so that RUN follows ON within a few ns at a close
+XP47   run_hold              on_b              VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=16  L=0.5 ad=4.64 as=4.64 pd=32.58  ps=32.58
+* 300 kohm into 1 pF
+XRT    run_tail              GND               GND                   sky130_fd_pr__res_high_po W=0.35 L=320
+XCT    run_hold              GND               sky130_fd_pr__cap_mim_m3_1 W=22  L=22
+* four inverters, to square the slow ramp
+* A slow RUN edge cut the phases short with their windows closing together.
+XN48   run_d1                run_hold          GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=1   L=0.5 ad=0.29 as=0.29 pd=2.58   ps=2.58
+XP48   run_d1                run_hold          VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+XN50   run_d2                run_d1            GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=1   L=0.5 ad=0.29 as=0.29 pd=2.58   ps=2.58
+XP50   run_d2                run_d1            VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+XN51   run_b                 run_d2            GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+XP51   run_b                 run_d2            VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=4   L=0.5 ad=1.16 as=1.16 pd=8.58   ps=8.58
+XN49   run                   run_b             GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+XP49   run                   run_b             VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=4   L=0.5 ad=1.16 as=1.16 pd=8.58   ps=8.58
+
 * clock gate, minimum logic (W 2, PMOS not upsized because the stacks are NMOS)
-* ON is at the ground end of both stacks, so a toggling CLK moves no internal
-* node while ON is low. With ON low both phases rest low, which leaves every
+* RUN is at the ground end of both stacks, so a toggling CLK moves no internal
+* node while RUN is low. With RUN low both phases rest low, which leaves every
 * capacitively driven gate at its off level.
 XN1    clk_b                 CLK               clk_b_stack           GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
-XN2    clk_b_stack           ON                GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+XN2    clk_b_stack           run               GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
 XP1    clk_b                 CLK               VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
-XP2    clk_b                 ON                VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+XP2    clk_b                 run               VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
 XN3    clk_g                 clk_b             clk_g_stack           GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
-XN4    clk_g_stack           ON                GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+XN4    clk_g_stack           run               GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
 XP3    clk_g                 clk_b             VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
-XP4    clk_g                 ON                VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+XP4    clk_g                 run               VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
 
 * phase select, cross-coupled through the busy flags
 * PMOS W 8 in series to balance the W 2 NMOS in parallel
@@ -90,13 +113,15 @@ XP24   charge_busy           charge_done_2     VCC                   VCC  sky130
 * Transfer phase (top to GND, bottom to VNEG)
 * ----------------------------------------------------------------------------
 
-* late copy, narrow inverters for delay
-XN30   transfer_d1           transfer          GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=1   L=0.5 ad=0.29 as=0.29 pd=2.58   ps=2.58
-XP30   transfer_d1           transfer          VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
-XN31   transfer_d2           transfer_d1       GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=1   L=0.5 ad=0.29 as=0.29 pd=2.58   ps=2.58
-XP31   transfer_d2           transfer_d1       VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
-XN32   transfer_d3           transfer_d2       GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=1   L=0.5 ad=0.29 as=0.29 pd=2.58   ps=2.58
-XP32   transfer_d3           transfer_d2       VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+* late copy, narrow inverters at L 1 for delay
+* XTOPL turned on together with XBOTN at L 0.5, and at the first transfer from
+* rest the bottom plate fell 0.33 V below VNEG.
+XN30   transfer_d1           transfer          GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=1   L=1   ad=0.29 as=0.29 pd=2.58   ps=2.58
+XP30   transfer_d1           transfer          VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=1   ad=0.58 as=0.58 pd=4.58   ps=4.58
+XN31   transfer_d2           transfer_d1       GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=1   L=1   ad=0.29 as=0.29 pd=2.58   ps=2.58
+XP31   transfer_d2           transfer_d1       VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=1   ad=0.58 as=0.58 pd=4.58   ps=4.58
+XN32   transfer_d3           transfer_d2       GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=1   L=1   ad=0.29 as=0.29 pd=2.58   ps=2.58
+XP32   transfer_d3           transfer_d2       VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=1   ad=0.58 as=0.58 pd=4.58   ps=4.58
 XN33   transfer_late         transfer_d3       GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
 XP33   transfer_late         transfer_d3       VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=4   L=0.5 ad=1.16 as=1.16 pd=8.58   ps=8.58
 
@@ -126,15 +151,13 @@ XP41   transfer_done         neg_gate_drive    VCC                   VCC  sky130
 XN42   transfer_busy         transfer_done     GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=4   L=0.5 ad=1.16 as=1.16 pd=8.58   ps=8.58
 XP42   transfer_busy         transfer_done     VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8   L=0.5 ad=2.32 as=2.32 pd=16.58  ps=16.58
 
-* neg_hold drive, high while ON is high outside the transfer window
-* It rests low with ON low, so neg_hold starts at its off level and the first
-* edge after ON lifts it.
-XN43   on_b                  ON                GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
-XP43   on_b                  ON                VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=4   L=0.5 ad=1.16 as=1.16 pd=8.58   ps=8.58
+* neg_hold drive, high while RUN is high outside the transfer window
+* It rests low with RUN low, so neg_hold starts at its off level and the first
+* edge after RUN lifts it.
 XN44   neg_hold_drive        neg_gate_drive    GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
-XN45   neg_hold_drive        on_b              GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+XN45   neg_hold_drive        run_b             GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
 XN46   neg_hold_drive        transfer          GND                   GND  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
-XP44   neg_hold_drive        on_b              neg_hold_stack        VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8   L=0.5 ad=2.32 as=2.32 pd=16.58  ps=16.58
+XP44   neg_hold_drive        run_b             neg_hold_stack        VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8   L=0.5 ad=2.32 as=2.32 pd=16.58  ps=16.58
 XP46   neg_hold_stack        transfer          neg_hold_stack2       VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8   L=0.5 ad=2.32 as=2.32 pd=16.58  ps=16.58
 XP45   neg_hold_stack2       neg_gate_drive    VCC                   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8   L=0.5 ad=2.32 as=2.32 pd=16.58  ps=16.58
 
@@ -144,14 +167,18 @@ XP45   neg_hold_stack2       neg_gate_drive    VCC                   VCC  sky130
 
 * Every two-high stack node that can float is tied to its own rail by 60 fF.
 * The gate kick on a floating node then stays well under a junction drop.
-XCS1 charge_stack          VCC sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
-XCS2 transfer_stack        VCC sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
-XCS3 charge_bottom_stack   VCC sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
-XCS4 transfer_bottom_stack VCC sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
-XCS5 neg_hold_stack        VCC sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
-XCS8 neg_hold_stack2       VCC sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
-XCS6 charge_top_stack      GND sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
-XCS7 transfer_top_stack    GND sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+XCS1  charge_stack          VCC sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+XCS2  transfer_stack        VCC sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+XCS3  charge_bottom_stack   VCC sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+XCS4  transfer_bottom_stack VCC sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+XCS5  neg_hold_stack        VCC sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+XCS8  neg_hold_stack2       VCC sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+XCS9  run_tail              GND sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+XCS10 clk_b_stack           GND sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+XCS11 clk_g_stack           GND sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+* 120 fF on the top windows, whose two gates fall together when RUN ends a phase
+XCS6  charge_top_stack      GND sky130_fd_pr__cap_mim_m3_1 W=8   L=8
+XCS7  transfer_top_stack    GND sky130_fd_pr__cap_mim_m3_1 W=8   L=8
 
 * ----------------------------------------------------------------------------
 * Flying capacitor and switches
