@@ -370,3 +370,39 @@ step read every figure within 0.01 of the 1 ns one. This is the case of
 section 17, where the one-shot only just lifts the wider switch's gate, so
 the turn-off there has little margin and depends on the step. `pulse` is
 back at its 1 ns step. The margin of that turn-off is not yet measured.
+
+## 23. Pump's VNEG-side gates left below VNEG after short pulses
+
+The pump's `neg_gate`, `neg_hold` and `neg_assist` are driven through MIM
+capacitors and clamped to VNEG only in some phases. The driver releases
+switch gate charge into VNEG for about 0.1 us after an open, and the pump
+stopped at the open, so VNEG rose 0.2 V while those nodes stayed put. A train
+of 100 and 200 ns CTRL pulses walked VNEG up by 0.55 V at ss_cold and 4.2 V,
+and `neg_assist` went 0.83 V and `neg_hold` 0.60 V below it (the scratch
+sequence of "Pump n+ forward bias, attempt 1"). Holding the transfer phase
+while idle cured that but is not a DC state, and the first close after a
+long idle then drove `neg_gate` 0.94 V below VNEG. The pump now runs on RUN,
+which follows ON up and falls 0.2 to 0.35 us after it, so VNEG is pumped back
+before the clamps let go. The three nodes stay within 0.23 V of VNEG.
+
+## 24. Pump stack nodes at the end of RUN
+
+With RUN squared by two inverters its fall took several nanoseconds, which
+cut the last phase with both of its windows closing together. The clock gate's
+stack node went 0.60 V below GND (XN1 and XN2) and the top window stack 0.32 V
+(XN18 and XN19). RUN now has four inverters, the two clock gate stack nodes
+have 60 fF each, and the two top window stack nodes 120 fF each.
+
+## 25. Pump bottom plate below VNEG at the first transfer
+
+The transfer phase's late copy was under 1 ns, so XTOPL turned on with XBOTN
+and the bottom plate fell 0.31 to 0.33 V below VNEG at the first transfer from
+rest at 4.2 V (`signoff sim signoff/wurgate.toml pump --corner ss_cold,tt
+--at vdd=4.2`, before the fix). Its three narrow inverters are now at L 1 um,
+and the first transfer reads 0.24 to 0.26 V. Two cases are still open and
+keep the `pump_forward` row pending. At ss_hot and 2.0 V, `neg_gate` ends the
+first transfer 0.35 V below VNEG, because XLIMIT clipped it while VNEG was
+still near GND. When RUN falls during a transfer, the flying capacitor is left
+floating and both plates are kicked down by up to 0.47 V. Both are described
+in "Pump n+ forward bias: where the pump's junctions conduct", sections 2
+and 3.
