@@ -418,3 +418,136 @@ floor as first kept, with its enable taken from WIN without delay.
      - None needed. The datasheet gives the idle current from the run
      - row ``idle``
 
+
+7. Findings of the fourth release review
+========================================
+
+The fourth release's first landing was reviewed with the clamp, the driver
+and the shifters extracted, with a turn-off case run over mismatch samples,
+and by cases at mode changes and limits. The findings keep their numbers
+from that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - R29
+     - ff_hot, 4.2 V, closed at VIN 9 V, CTRL falling. Three of six
+       mismatch samples still carried 35 to 261 uA 1 us after CTRL fell,
+       and the nominal die passed only at a 1 ns step
+     - major
+     - The tie's one-shot fired at 80 ns, while the lock that ties the
+       pull-up's gate to S was still on (its gate recovers through 250 kohm
+       from 2.6 V below S), so the lock ate the kick. Both one-shot delays
+       now have their resistor in the drain, so they are RC delays at any
+       supply, the fire comes at twice the lock's release (200 ns at ff_hot,
+       335 ns at ss_cold) and the pull-up pulse lasts 0.8 to 1.3 us. K
+       rises through 100 kohm at the pulse end, so the end no longer
+       couples a spike into OUT (design failures, section 23)
+     - project row ``turn_off_mismatch`` on the ``turnoff`` bench, 20
+       samples at ff_hot, 4.2 V, VIN 9 V; ``make turnoff`` over every
+       corner, both supplies and VIN 0.1, 4.5 and 9 V with six samples
+   * - R30
+     - 4.2 V. The ``pwell_forward`` figure came from the pump's XBOTN and
+       XNEGC, up to 0.84 V at short CTRL pulses, which the row's records
+       do not cover
+     - minor
+     - The pump runs on RUN, ON with its fall delayed 0.2 to 0.35 us, so
+       VNEG is pumped back while the driver releases the gate's charge,
+       and the transfer's late copy is slower, so XTOPL no longer turns on
+       with XBOTN. What is left is out of reach without reworking the
+       pump's phase sequencing, with three attempts and the analysis
+       recorded (design failures, sections 26 to 28). ``pwell_forward``
+       now leaves the pump out
+     - project row ``pump_forward`` on the ``pump`` bench (a close from
+       rest, closes after 1 and 0.3 us, 100 and 200 ns CTRL pulses), both
+       supplies, every corner
+   * - R31
+     - CI took 844 s on an idle 8-core machine, and the README's times
+       came from a shared one
+     - note
+     - CI is timed alone on a clean clone, and the README gives that time
+       with the CPU table of the same run. ``pulse`` runs at trtol 15 and
+       ``clamp`` reads its clamp voltage 0.6 us sooner
+     - CI's printed time
+   * - R32
+     - ss_cold, 4.2 V, switch open with S low. IN rising 9 V in 10 ns took
+       the pull-up's gate-source to 5.32 V, and 4.47 V in 100 ns
+     - major
+     - With ON low, K is now held up through 100 kohm outside the pull-up
+       pulse (the fix of F8), so K and P follow an S edge together, and a
+       10 ns edge takes the pull-up to 2.6 to 4.0 V. The datasheet still
+       limits the edge on an open switch to 9 V in 100 ns (90 V/us), where
+       the three-diode clamp holds the pull-up at 4.47 V, because a 30 ns
+       edge inside the pull-up pulse reads 4.85 V at ss_cold and 4.2 V
+     - ``stress`` (IN 0.1 to 9 V in 100 ns, 1.4 us after an open at 0.1 V)
+       on ``vgs``; ``make edge`` at 10, 30 and 100 ns, during and after the
+       pull-up pulse
+   * - R33
+     - ss_cold, 2.0 V, VCC ramping in 10 us with CTRL high. The window ran
+       out before VNEG was ready, S went to -0.37 V and the switch closed
+       4.2 us after VCC was good
+     - major
+     - The window is armed by ON and the hold shifter's output together,
+       so it starts when VNEG can pull G down, at a close from rest as at a
+       power-up (design failures, section 24)
+     - power-up transient of ``close`` on ``nwell_close``; its
+       ``powerup_us`` in the datasheet
+   * - R34
+     - ss_cold, 2.0 V. A pulse shorter than the window kicked the floor
+       enable's stack node FS 0.5 V below GND
+     - minor
+     - 30 fF from FS to GND, and the same on the one-shot's delay nodes,
+       which the new row showed kicked by ON rising (design failures,
+       section 25)
+     - project row ``tie_forward`` on ``close``, both supplies, every
+       corner
+
+8. Review of the turn-off and the window trigger
+================================================
+
+The one-shot's new timing (R29) and the window's new trigger (R33) change
+the architecture, so each was reviewed from the specification and the plan
+alone, by working cases at the worst corner in simulation, with mismatch
+samples where they could matter. The turn-off review ran on the one-shot as
+first changed, before K's rise was slowed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - F8
+     - ss_cold, 4.2 V, VIN 9 V. When K rose at the end of the longer
+       pull-up pulse, 1.30 us after CTRL fell, P was lifted 1.07 V above S
+       and OUT carried a 30 uA spike for about 3 ns (0.4 pC), after the
+       1 us turn-off limit. The bench, which read the first crossing of
+       10 uA and stopped 1.2 us after CTRL, did not see it
+     - minor
+     - K rises through 100 kohm at the pulse end, in about 150 ns, and a
+       PMOS gated by ON keeps K stiff while ON is high. The spike is
+       4.2 uA (design failures, section 23)
+     - ``turnoff`` reads the last crossing of 10 uA over 1.7 us after CTRL
+   * - F9
+     - ss_cold, 2.0 V, VIN 9 V, six samples. The turn-off is 0.46 to
+       0.47 us, against the plan's budget of about 0.5 us, because the
+       one-shot now fires at 335 ns
+     - note
+     - None needed. The 1 us row holds with 0.53 us to spare, and the
+       datasheet gives the turn-off at every corner
+     - row ``turn_off`` on ``pulse``; ``make turnoff``
+   * - F10
+     - ss_cold, 4.2 V. FS, the S floor enable's stack node, forward biased
+       XMG9 by 0.42 V when CTRL fell, as on the earlier tie
+     - note
+     - 30 fF from FS to GND (R34)
+     - row ``tie_forward``

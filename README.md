@@ -19,8 +19,8 @@ the ON shifter has switched, so a power-up with CTRL high is served too. A
 hold mirror of 8 to 20 uA then keeps G down, and wherever S is too low for the
 copy path the stack absorbs that small current, so little of the stimulus
 leaves the IN to OUT path. When
-CTRL falls, the shifters release the pull-down, a one-shot fires a
-capacitively coupled pull-up that lifts G to S, and a resistor then holds VGS
+CTRL falls, the shifters release the pull-down, and once the tie's lock has
+let go a one-shot fires a capacitively coupled pull-up that lifts G to S, and a resistor then holds VGS
 at 0 with no static current. Around both edges, while the slew window or the
 turn-off runs, an NMOS from VCC holds S near GND, so the charge that the gate
 and its compensation capacitor draw from S before the channel forms comes
@@ -81,8 +81,8 @@ The ports of each block are given below.
 | `wurgate_driver` | G PD DRV BST VNEG GND VCC | W 100 cascode in its own p-well, GND-gated PMOS keeper, W 5 slew pull-down with 200 kohm PD bias and two-diode limit, hold mirror with a clamped feed (drawn) |
 | `wurgate_shifter` | A Y YB VCC GND VNEG | current injected from VCC into a VNEG-domain mirror, resistor load, buffers; one for ON (DRV), one for the slew window (BST) (drawn) |
 | `wurgate_window` | ON DRV WIN VCC GND VNEG | armed by ON once DRV stands a threshold above VNEG (NMOS into VNEG from a 2 Mohm load, ratioed reader), 880 kohm and 2.2 pF delay on arming, reset on ON falling, WIN = armed and not delayed |
-| `wurgate_tie` | S G ON WIN VCC GND | 1.5 Mohm hold, W 60 pull-up, 1.15 pF coupling with the kick held near 2.7 V, three-diode gate clamp, ON-gated lock with a Widlar sink, one-shot, 10 pF S reservoir, S floor (W 100 NMOS from VCC) during the slew window and the turn-off |
-| `wurgate_pump` | CLK ON VCC GND VNEG | clock gate, two-phase drive, 200 pF flying capacitor, 120 pF reservoir, park resistors |
+| `wurgate_tie` | S G ON WIN VCC GND | 1.5 Mohm hold, W 60 pull-up, 1.15 pF coupling with the kick held near 2.7 V, three-diode gate clamp, ON-gated lock with a Widlar sink, one-shot that fires after the lock's release (0.2 to 0.34 us) and lasts to 0.8 to 1.3 us, 10 pF S reservoir, S floor (W 100 NMOS from VCC) during the slew window and the turn-off |
+| `wurgate_pump` | CLK ON VCC GND VNEG | run delay of 0.2 to 0.35 us after ON falls, clock gate, two-phase drive, 200 pF flying capacitor, 120 pF reservoir, park resistors |
 
 ## 2. Results
 

@@ -32,8 +32,8 @@ starts once the pump has taken VNEG a threshold below GND and the ON shifter
 has switched, so it also serves a power-up with CTRL already high. A hold
 mirror of 8 to 20 uA then keeps G down, and the stack absorbs that small
 current where the clamp holds, so little of the stimulus leaves the IN to OUT
-path. When CTRL falls, the shifters release the pull-down, a one-shot fires a
-capacitively coupled pull-up that lifts G to S, and a 1.5 Mohm resistor then
+path. When CTRL falls, the shifters release the pull-down, and once the tie's lock has
+let go a one-shot fires a capacitively coupled pull-up that lifts G to S, and a 1.5 Mohm resistor then
 holds VGS at 0 with no static current. The pump runs only while CTRL and EN
 are high, from the 10 MHz CLK.
 
@@ -88,8 +88,8 @@ The blocks and their ports are listed below.
 | `wurgate_driver` | G PD DRV BST VNEG GND VCC | W 100 cascode in its own p-well, GND-gated PMOS keeper, W 5 slew pull-down with 200 kohm PD bias and two-diode limit, hold mirror with a clamped feed (drawn) |
 | `wurgate_shifter` | A Y YB VCC GND VNEG | current injected from VCC into a VNEG-domain mirror, resistor load, buffers; one for ON (DRV), one for the slew window (BST) (drawn) |
 | `wurgate_window` | ON DRV WIN VCC GND VNEG | armed by ON once DRV stands a threshold above VNEG (NMOS into VNEG from a 2 Mohm load, ratioed reader), 880 kohm and 2.2 pF delay on arming, reset on ON falling, WIN = armed and not delayed |
-| `wurgate_tie` | S G ON WIN VCC GND | 1.5 Mohm hold, W 60 pull-up, 1.15 pF coupling, three-diode gate clamp, ON-gated lock with a Widlar sink, one-shot, 10 pF S reservoir, S floor (W 100 NMOS from VCC) during the slew window and the turn-off |
-| `wurgate_pump` | CLK ON VCC GND VNEG | clock gate, two-phase drive, 200 pF flying capacitor, 120 pF reservoir |
+| `wurgate_tie` | S G ON WIN VCC GND | 1.5 Mohm hold, W 60 pull-up, 1.15 pF coupling, three-diode gate clamp, ON-gated lock with a Widlar sink, one-shot that fires after the lock's release (0.2 to 0.34 us) and lasts to 0.8 to 1.3 us, 10 pF S reservoir, S floor (W 100 NMOS from VCC) during the slew window and the turn-off |
+| `wurgate_pump` | CLK ON VCC GND VNEG | run delay of 0.2 to 0.35 us after ON falls, clock gate, two-phase drive, 200 pF flying capacitor, 120 pF reservoir |
 
 ## 3. Pins
 
@@ -108,6 +108,9 @@ through 1 kohm in every testbench.
 
 IN and OUT may be swapped. Either terminal may carry the current in either
 direction while closed, and the open switch blocks 9 V in either direction.
+While the switch is open, a terminal may move at most 9 V in 100 ns
+(90 V/us). The tie's pull-up follows S through a three-diode clamp, and a
+faster edge leaves too little margin to its 5 V gate limit (section 4.3.1).
 
 ## 4. Electrical characteristics
 
@@ -230,6 +233,41 @@ at VIN 0.1 V under a threshold, so there the switch ends open. Higher
 stimulus levels were not run without the clock. The macro does not detect a
 lost clock, so CLK must run for as long as CTRL is high.
 
+#### 4.2.3 Turn-off over mismatch
+
+When CTRL falls, the tie's lock lets go of the pull-up's gate P within about
+100 ns, and the one-shot fires at twice that at ff_hot (200 ns) and at
+335 ns at ss_cold and 2.0 V, both delays being RC delays with their resistor
+in the drain. The pull-up pulse then lasts until 0.8 to 1.3 us after CTRL,
+and K rises through 100 kohm at its end, so that edge couples under 10 uA
+into OUT. The `turnoff` bench closes the switch for 1.4 us with VNEG already
+charged, at VIN 0.1, 4.5 or 9 V through 10 ohm into 1 kohm, drops CTRL and
+reads the last time the switch current is above 10 uA, over 1.7 us after
+CTRL, and the VSG left 0.5 us after CTRL. The sign-off holds the turn-off at
+1 us with 20 mismatch samples at ff_hot, 4.2 V and VIN 9 V (row
+`turn_off_mismatch`, 0.252 to 0.257 us in `signoff sim
+signoff/wurgate.toml turnoff --samples 20`).
+
+The table below gives the range over four mismatch samples at every corner,
+both supplies and the three generator levels (`make turnoff`, configuration
+`sweeps/turnoff.toml`, extracted core). Every one of the 96 runs turns off
+within 0.24 to 0.47 us.
+
+| Corner | VCC (V) | Turn-off, VIN 0.1 V (us) | Turn-off, VIN 4.5 V (us) | Turn-off, VIN 9 V (us) | VSG 0.5 us after CTRL, largest (V) |
+|---|---|---|---|---|---|
+| tt | 2.0 | 0.335 to 0.340 | 0.367 to 0.372 | 0.379 to 0.384 | 0.01 |
+| tt | 4.2 | 0.309 to 0.311 | 0.295 to 0.297 | 0.300 to 0.303 | 0.00 |
+| ss_cold | 2.0 | 0.399 to 0.404 | 0.459 to 0.465 | 0.470 to 0.472 | 0.43 |
+| ss_cold | 4.2 | 0.361 to 0.364 | 0.349 to 0.353 | 0.354 to 0.357 | 0.00 |
+| ss_hot | 2.0 | 0.403 to 0.411 | 0.442 to 0.450 | 0.454 to 0.461 | 0.13 |
+| ss_hot | 4.2 | 0.384 to 0.387 | 0.366 to 0.370 | 0.362 to 0.365 | 0.00 |
+| ff_hot | 2.0 | 0.287 to 0.292 | 0.305 to 0.309 | 0.316 to 0.320 | 0.00 |
+| ff_hot | 4.2 | 0.259 to 0.261 | 0.238 to 0.240 | 0.253 to 0.255 | 0.00 |
+
+At ss_cold and 2.0 V the pull-up is weakest, and VSG is still 0.37 to
+0.43 V 0.5 us after CTRL at VIN 4.5 and 9 V, below the threshold of the
+switch, so the current is already under 10 uA.
+
 ### 4.3 Clamp and device stress
 
 The clamp voltage is the gate-source voltage of the closed switch with VIN at
@@ -252,6 +290,41 @@ pulse) and the start-up of the `clamp` bench.
 | Clamp loop phase margin | slew window, VIN 1, 5 and 9 V | 64.9 | | 95.8 | deg | extracted core | `signoff sim signoff/wurgate.toml loop --corner ss_cold` |
 | Lowest n-well voltage at a close or open | VIN 0.1 V, from rest and after 0.3 and 0.8 us pulses, 10 ohm and 1 Mohm generators, and at power-up with CTRL high | -0.074 | | -0.020 | V | extracted core | `signoff sim signoff/wurgate.toml close --corner ss_cold` |
 | n+ forward bias in the tie | the same closes and opens | 0.18 | | 0.49 | V | extracted core | `signoff sim signoff/wurgate.toml close --corner ss_cold` |
+
+#### 4.3.1 Edges on the open switch
+
+While the switch is open, the tie's pull-up XMPU follows S through its gate
+P, which the 1.15 pF coupling capacitor ties to K and a three-diode clamp
+ties to S. An IN or OUT edge lifts S faster than P, and the clamp then holds
+the pull-up's gate-source voltage. With ON low, K is held up only through
+100 kohm outside the pull-up pulse, so K and P follow the edge together. The
+`edge` bench (`make edge`, configuration `sweeps/edge.toml`) opens the switch
+after a 1.4 us pulse at VIN 0.1 V, so S is low, and steps IN from 0.1 to 9 V
+through 10 ohm 0.3 us after CTRL falls (inside the pull-up pulse) and 1.7 us
+after it (past the pulse). The table below gives the pull-up's largest
+gate-source voltage in each case and the largest of every 5 V device over
+both; at 4.2 V that is the pump's XN33 at its start, 4.54 to 4.55 V.
+
+| Corner | VCC (V) | 9 V edge in (ns) | Pull-up, 0.3 us after CTRL (V) | Pull-up, 1.7 us after CTRL (V) | Any device (V) |
+|---|---|---|---|---|---|
+| ss_cold | 2.0 | 100 | 4.47 | 4.47 | 4.47 |
+| ss_cold | 2.0 | 30 | 3.56 | 2.86 | 3.56 |
+| ss_cold | 2.0 | 10 | 3.41 | 2.98 | 3.41 |
+| ss_cold | 4.2 | 100 | 4.47 | 4.46 | 4.54 |
+| ss_cold | 4.2 | 30 | 4.85 | 2.79 | 4.85 |
+| ss_cold | 4.2 | 10 | 3.53 | 2.91 | 4.54 |
+| ff_hot | 2.0 | 100 | 3.44 | 3.44 | 3.44 |
+| ff_hot | 2.0 | 30 | 3.32 | 2.36 | 3.32 |
+| ff_hot | 2.0 | 10 | 3.07 | 2.57 | 3.07 |
+| ff_hot | 4.2 | 100 | 3.45 | 3.44 | 4.55 |
+| ff_hot | 4.2 | 30 | 3.77 | 2.35 | 4.55 |
+| ff_hot | 4.2 | 10 | 3.98 | 2.59 | 4.55 |
+
+An edge of 9 V in 100 ns leaves 0.53 V to the 5 V limit, which sets the
+edge limit of section 3. A 30 ns edge during the pull-up pulse takes the
+pull-up to 4.85 V at ss_cold and 4.2 V, too close to the limit to allow.
+The `stress` bench holds the 100 ns edge 1.4 us after an open at 0.1 V on the
+`vgs` row at every corner and both supplies.
 
 ### 4.4 Supply
 
@@ -567,7 +640,9 @@ fall at the end of the phase. The two CTRL inputs must never be high
 together, and the second phase's CTRL may rise only 1 us (the turn-off limit)
 after the first phase's falls, so the interphase gap is at least 1 us. The
 generator's compliance must allow for the switch's drop, at most 0.03 V at
-3 mA. While a switch is closed, 17 to 41 uA of the phase current leaves
+3 mA. The open switch of the other arm sees E's swing, which must stay within
+the open switch's edge limit of 9 V in 100 ns (section 3); a 3 mA phase with
+1 us edges moves E at 3 V/us. While a switch is closed, 17 to 41 uA of the phase current leaves
 through its gate circuit (section 4.1), so a current-mode phase of 3 mA
 delivers 0.6 to 1.4 % less charge than the generator's setting, 0.8 % at tt
 and 3.0 V (section 7). The charge that each close and open adds with real
@@ -622,12 +697,14 @@ and stand in `signoff/pending`, which CI prints.
 | Row | Limit | Best figure | Where | Reason |
 |---|---|---|---|---|
 | Open-switch leakage (binding) | 2 uA | 2.66 uA | ff_hot | Out of reach with this device. Nearly all of it is GIDL of the blocking device, 0.56 nA per um of width at L 0.6 um and 8.6 V from drain to gate in the kit's model, and a pair inside the 10 ohm on-resistance row with its 0.7 ohm of wiring leaks at least 2.16 uA. Four attempts are recorded in the design failures, section 10, and in `doc/attempts/leak_*.md`. |
-| n+ forward bias to its p-well (project) | 0.3 V | 0.85 V | ss_cold, 2.0 V | A 9 V to 0.1 V generator step in 100 ns with the switch closed carries G below VNEG, and the pull-down's drain junction conducts that charge back. At 4.2 V the worst is 0.30 V on the pump's bottom-plate switch at its first transfers. Four attempts, the analysis and the junction's charge per fall (14.3 pC at ss_cold, 2.0 V) are recorded in the design failures, section 11, and in `doc/attempts/pwell_forward_*.md`. |
+| n+ forward bias to its p-well (project) | 0.3 V | 0.85 V | ss_cold, 2.0 V | A 9 V to 0.1 V generator step in 100 ns with the switch closed carries G below VNEG, and the pull-down's drain junction conducts that charge back. The pump is left out of this row, which at 4.2 V reads 0.21 V at most. Four attempts, the analysis and the junction's charge per fall (14.3 pC at ss_cold, 2.0 V) are recorded in the design failures, section 11, and in `doc/attempts/pwell_forward_*.md`. |
+| n+ forward bias in the pump (project) | 0.3 V | 0.35 V | ss_hot, 2.0 V | At the end of the first transfer from rest the clip device has held `neg_gate` one threshold above GND while VNEG is still near GND, so `neg_gate` falls below VNEG. A burst whose last transfer is cut when the pump stops also leaves the flying capacitor floating, which the `pump` bench does not reach at any corner but which kicked both plates 0.36 to 0.47 V down in earlier forms of the pump. Three attempts and the analysis are recorded in the design failures, sections 26 to 28, and in `doc/attempts/pump_forward_*.md`. |
 | On-resistance, tt, 2.0 V (stretch) | 5 ohm | 7.08 ohm | tt | The switch width is set by the leakage; 5 ohm would need about twice the width and twice the leakage. |
 | Wake-up (stretch) | 0.5 us | 0.89 us | ss_hot, 2.0 V | The pump must first take VNEG to about -1.5 V before the pull-down conducts, and the slew of 70 pF at 0.23 mA follows. |
 
-Both out-of-reach rows carry `out_of_reach` entries that name their records,
+The three out-of-reach rows carry `out_of_reach` entries that name their records,
 one file an attempt plus the analysis: `doc/attempts/leak_*.md` in the locked
-limits and `doc/attempts/pwell_forward_*.md` in the project's configuration.
+limits, and `doc/attempts/pwell_forward_*.md` and `doc/attempts/pump_forward_*.md`
+in the project's configuration.
 Each row is still printed as unmet with its figure, and the verdict is
 `SIGNOFF OPEN`.
