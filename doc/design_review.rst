@@ -551,3 +551,49 @@ first changed, before K's rise was slowed.
      - note
      - 30 fF from FS to GND (R34)
      - row ``tie_forward``
+   * - F11
+     - ff_hot, VCC ramping in 30 to 100 us with CTRL high, 1 Mohm
+       generator. The window arms once DRV stands 0.74 V above VNEG, with
+       VCC near 1.05 V, where the slew pull-down and the floor are weak, so
+       G has only reached -0.24 V when the window ends and the hold mirror
+       pulls the rest of the gate's charge through the drain junctions. S
+       reaches -0.011 V (30 us, 4.2 V), -0.063 V (60 us), -0.107 V
+       (100 us, 4.2 V) and -0.148 V (100 us, 2.0 V). ss_cold arms at VNEG
+       -1.06 V and stays above -0.03 V
+     - minor
+     - Not changed in this release. The row holds with 0.15 V to spare at
+       the slowest ramp run. An arm that also needs a least VCC, or a floor
+       enable that ends when G is a replica threshold below S, would close
+       it
+     - power-up transient of ``close`` (10 us ramp, 10 ohm generator) on
+       ``nwell_close``; slower ramps not in CI
+   * - F12
+     - ss_hot, 2.0 V. The arm's 2 Mohm load draws 2.0 uA (4.1 uA at 4.2 V)
+       from VCC into VNEG while closed, so the clock hold-up falls from
+       4.57 to 4.25 us. The datasheet's hold-up table predated it
+     - note
+     - The hold-up table is rerun
+     - ``make holdup``
+   * - F13
+     - ss_cold, 2.0 V. The later window start moves the wake-up from rest
+       from 0.693 to 0.701 us and after a 600 ns gap from 0.393 to 0.428 us.
+       The arm load adds about 3 uA to the active current at 3.0 V
+     - note
+     - None needed
+     - rows ``wake`` and ``active`` on ``pulse``
+
+Both reviews also ran cases that passed. On the turn-off: six mismatch samples
+at ss_cold and 2.0 V turn off in 0.40 to 0.47 us at VIN 0.1, 4.5 and 9 V;
+re-closes 50, 200 and 500 ns after CTRL at ss_cold (2.0 and 4.2 V) and ff_hot
+(4.2 V) wake in 0.22 to 0.41 us with S above -0.074 V and the largest
+gate-source voltage 4.50 V; a 100 ns IN step from 0.1 to 9 V inside the
+pull-up pulse holds the pull-up at 4.48 V and the lock at 0.85 V with G
+within 11 mV of S; and the lock's gate stays within 0.08 V of GND with its
+50 fF. On the window: six mismatch samples of the 10 us power-up at ss_cold
+and 2.0 V keep S above -0.046 V and every sample arms; the 10 us power-up
+with an idle current generator keeps S above -0.052 V at ss_cold and ff_hot;
+re-closes after 50 to 600 ns with VNEG charged run a full window with S above
+-0.072 V; and the arm's new devices stay under 8.3 V across any junction.
+Not run by either review: short CTRL pulses of 50 to 300 ns on the new
+one-shot timing, EN rising after VCC with CTRL high, VCC dipping while
+closed, ramps slower than 100 us, and the turn-off cases at a 1 ns step.
