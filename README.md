@@ -100,36 +100,40 @@ makes that row's figure alone.
 |---|---|---|---|---|---|---|
 | Pulse error into 1 kohm, 0.1 and 9 V, tt | 2 % | 0.48 % | tt | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner tt` |
 | Pulse error into 1 kohm, 0.1 and 9 V | 2 % | 0.88 % | ss_hot, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
-| On-resistance at 30 mA, VCC 2.0 V | 10 ohm | 8.65 ohm | ss_hot | met | extracted core | `signoff sim signoff/wurgate.toml ron --corner ss_hot` |
+| On-resistance at 30 mA, VCC 2.0 V | 10 ohm | 8.66 ohm | ss_hot | met | extracted core | `signoff sim signoff/wurgate.toml ron --corner ss_hot` |
 | VGS, every 5 V device | 5.0 V | 4.78 V | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
 | VGD, every 5 V device | 10.5 V | 8.90 V | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
-| VDS, every 5 V device | 10.5 V | 9.24 V | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
-| VGS, VGD, VDS with mismatch (20 samples each) | 5.0, 10.5, 10.5 V | 4.79, 8.89, 9.24 V | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_cold --samples 20` |
-| Wake-up at VIN 0.1 V | 2 us | 0.88 us | ss_hot, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
-| Turn-off to 10 uA | 1 us | 0.36 us | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_cold` |
+| VDS, every 5 V device | 10.5 V | 9.23 V | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| VGS, VGD, VDS with mismatch (20 samples each) | 5.0, 10.5, 10.5 V | 4.78, 8.89, 9.26 V | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_cold --samples 20` |
+| Wake-up at VIN 0.1 V | 2 us | 0.90 us | ss_hot, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
+| Turn-off to 10 uA | 1 us | 0.48 us | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_cold` |
 | Open-switch leakage, 9 V across | 2 uA | 2.66 uA | ff_hot | missed, out of reach | extracted core | `signoff sim signoff/wurgate.toml leak --corner ff_hot` |
-| Idle VCC current | 100 nA | 12.2 nA | ff_hot | met | extracted core | `signoff sim signoff/wurgate.toml idle --corner ff_hot` |
+| Idle VCC current | 100 nA | 14.0 nA | ff_hot | met | extracted core | `signoff sim signoff/wurgate.toml idle --corner ff_hot` |
 | Active VCC current, 3.0 V | 0.6 mA | 0.17 mA | tt | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner tt` |
-| Clamp settling after power-up, VIN 9 V | 2 us | 1.30 us | ss_hot, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_hot` |
+| Clamp settling after power-up, VIN 9 V | 2 us | 1.34 us | ss_hot, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_hot` |
 | Clamp loop phase margin | 45 deg | 64.9 deg | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml loop --corner ss_cold` |
-| Model against transistors, on-resistance over VIN | 10 % | 5.12 % | ff_hot, 2.0 V | met | model against extracted core | `signoff sim signoff/wurgate.toml model --corner ff_hot` |
+| Model against transistors, on-resistance over VIN | 10 % | 4.86 % | ff_hot, 2.0 V | met | model against extracted core | `signoff sim signoff/wurgate.toml model --corner ff_hot` |
 | On-resistance, tt, 2.0 V (stretch) | 5 ohm | 7.08 ohm | tt | missed | extracted core | `signoff sim signoff/wurgate.toml ron --corner tt` |
-| Wake-up (stretch) | 0.5 us | 0.88 us | ss_hot, 2.0 V | missed | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
+| Wake-up (stretch) | 0.5 us | 0.90 us | ss_hot, 2.0 V | missed | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
 
 The project adds the rows below for the wells, the junctions, the two cases
-of the second plan review, the stimulus current diverted while closed and the
-clamp budget of the plan, held on the model's clamp voltage. They come from
+of the second plan review, the stimulus current diverted while closed, the
+turn-off over mismatch at its worst corner and the clamp budget of the plan,
+held on the model's clamp voltage. They come from
 the same run.
 
 | Row | Limit | Worst | Where | Status | Source | Command |
 |---|---|---|---|---|---|---|
 | Lowest n-well voltage, `stress` | -0.3 V | 0 V | every corner | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
-| Lowest n-well voltage at closes from VIN 0.1 V, from rest and after 0.3 and 0.8 us pulses, 10 ohm and 1 Mohm generators | -0.3 V | -0.074 V | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml close --corner ss_cold` |
-| n+ forward bias to its p-well | 0.3 V | 0.85 V | ss_cold, 2.0 V | missed, out of reach | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
-| Reverse bias of any junction | 10.5 V | 9.24 V | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
-| Switch error against VIN + 0.5 V through a 100 ns 0.1 to 9 V step, closed | 2 % | 0.92 % | ss_hot, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
+| Lowest n-well voltage at closes from VIN 0.1 V, from rest and after 0.3 and 0.8 us pulses, 10 ohm and 1 Mohm generators, and at power-up with CTRL high | -0.3 V | -0.074 V | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml close --corner ss_cold` |
+| n+ forward bias in the tie, at the same closes and opens | 0.3 V | 0.24 V | tt, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml close --corner tt --at vdd=4.2` |
+| n+ forward bias to its p-well, outside the pump | 0.3 V | 0.85 V | ss_cold, 2.0 V | missed, out of reach | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| n+ forward bias in the pump, closes after 1 and 0.3 us, 100 and 200 ns CTRL pulses | 0.3 V | 0.35 V | ss_hot, 2.0 V | missed, out of reach | extracted core | `signoff sim signoff/wurgate.toml pump --corner ss_hot` |
+| Reverse bias of any junction | 10.5 V | 9.23 V | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| Switch error against VIN + 0.5 V through a 100 ns 0.1 to 9 V step, closed | 2 % | 0.93 % | ss_hot, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
 | VGS at start-up and closed VIN 0.5 to 2 V | 5.0 V | 4.78 V | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_cold` |
-| Stimulus current leaving the IN to OUT path while closed | 50 uA | 41.4 uA | ff_hot, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ff_hot` |
+| Stimulus current leaving the IN to OUT path while closed | 50 uA | 41.3 uA | ff_hot, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ff_hot` |
+| Turn-off to 10 uA after a close at VIN 9 V, 20 mismatch samples | 1 us | 0.257 us | ff_hot, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml turnoff --samples 20` |
 | Clamp voltage at VCC 2.0 V, at least | 2.5 V | 2.61 V | ff_hot | met | model | `signoff sim signoff/wurgate.toml model_clamp --corner ff_hot` |
 | Clamp voltage at VCC 4.2 V, at most | 4.4 V | 3.87 V | ss_cold | met | model | `signoff sim signoff/wurgate.toml model_clamp --corner ss_cold` |
 
@@ -177,7 +181,7 @@ the core and runs `signoff run` on both configurations in `signoff/`, the
 drawn core's beside the macro's, and prints its time.
 
 The table below gives the time of each run of the macro's benches in one
-clean-clone `CI=true bash .ci/run` at commit 4197f11, with nothing else
+clean-clone `CI=true bash .ci/run` at commit 2f5cd11, with nothing else
 running on the machine, in seconds. The sign-off runs eight at once, and each
 ngspice run is one thread, so the time of a run is close to its CPU time
 under that load. The corner columns give the longest run at that corner over
@@ -185,68 +189,45 @@ both supplies.
 
 | Bench | Runs | tt | ss_cold | ss_hot | ff_hot | Mismatch samples | Total |
 |---|---|---|---|---|---|---|---|
-| `pulse` (1 ns step) | 10 | 297 | 310 | 328 | 288 | | 2729 |
-| `clamp` | 48 | 88 | 89 | 78 | 72 | tt 20 x 71 to 91, ss_cold 20 x 71 to 98 | 3974 |
-| `stress` | 8 | 206 | 220 | 204 | 181 | | 1569 |
-| `close` | 8 | 70 | 71 | 87 | 65 | | 562 |
-| `model` | 4 | 128 | 136 | 137 | 103 | | 504 |
-| `ron` | 4 | 96 | 103 | 104 | 83 | | 385 |
-| `model_clamp`, `loop`, `leak`, `idle` | 14 | | | | | | 63 |
+| `clamp` | 48 | 79 | 78 | 67 | 72 | tt 20 x 88 at most, ss_cold 20 x 88 at most | 3678 |
+| `pulse` (1 ns step, trtol 15) | 10 | 307 | 287 | 302 | 282 | | 2641 |
+| `stress` | 8 | 216 | 216 | 223 | 203 | | 1601 |
+| `close` (with the power-up) | 8 | 176 | 189 | 209 | 178 | | 1431 |
+| `pump` | 8 | 134 | 119 | 128 | 107 | | 931 |
+| `turnoff` | 20 | | | | | ff_hot 20 x 49 at most | 833 |
+| `model` | 4 | 155 | 159 | 162 | 166 | | 642 |
+| `ron` | 4 | 96 | 93 | 89 | 113 | | 390 |
+| `model_clamp`, `loop`, `leak`, `idle` | 14 | | | | | | 58 |
 
-That run took 1303 s, against 1710 s for commit 0e1c66b run the same way on
-the same machine earlier the same day, and its processes used 9,817 s of CPU
-against 11,870 s. The macro's rows took 1265 s, its two planted faults 11 s
-and the tests with the layout about 25 s. The drawn core's configuration ran
-beside the macro's and took 133 s. `pulse` runs twice at tt and 3.0 V, once
-for the typical function row and once for the active-current row. A last
-clean-clone run at commit 40a488f, whose benches differ from 4197f11 only in
-a comment, took 1369 s with every row as in section 2 and its longest
-`stress` run at 213 s.
+That run took 1596 s, and its processes used 12,246 s of CPU (201 min 45 s
+user, 2 min 21 s system), against 1303 s and 9,817 s for commit 4197f11 run
+the same way on the same machine. The macro's rows took 1551 s, its two
+planted faults 16 s, and the drawn core's configuration, which ran beside
+the macro's, 226 s. The macro's rows gained the `turnoff` bench (833 s), the
+`pump` bench (931 s) and the power-up transient of `close` (about 30 % of
+that bench), and every bench that opens the switch runs the pump 0.2 to
+0.35 us longer after each open. `pulse` now runs at trtol 15, which on a
+segment of its own at tt and 4.2 V took 51 s against 61 s at the default
+(both at once on the same machine) and reads the VCC current closer to a
+0.25 ns reference. `clamp` reads its clamp voltage 0.6 us sooner and ends
+0.6 us sooner, with its start-up and low-VIN figures unchanged. `pulse` runs
+twice at tt and 3.0 V, once for the typical function row and once for the
+active-current row.
 
-On this machine CI does not meet its 15-minute aim, and the longest `stress`
-run is above a third of its 10-minute time-out. Its eight cores give about
-4.3 times the throughput of one (a fixed Python loop takes 5.7 s alone and
-8.4 to 11.9 s each with eight at once), and its speed changed within the day:
-the same loop took 9.2 s alone just before that CI run and 5.1 s just after
-it. The review of the fourth release timed commit 0e1c66b at 844 s on an idle
-8-core machine.
-
-The work was cut without removing any row, corner, supply or mismatch
-sample. The sign-off benches solve with KLU, which moves the stress figures
-by at most 2 mV, the on-resistance by 0.03 % and the `pulse` figures not at
-all, in 7 to 18 % less time with eight runs at once. `clamp` holds each of
-its four low-VIN levels for 0.1 us after its 0.1 us step, over 4.8 us
-instead of 5.6 us. Its gate and drain figures are unchanged at every corner.
-At 4.2 V VSG has settled on each level. At 2.0 V, where VNEG limits the gate,
-VSG reads up to 0.15 V higher at the end of a level than after 0.3 us, and
-the n+ forward bias that the bench prints, which no row holds on it, rises
-from 0.35 to 0.38 V at ss_cold. `close`, whose one figure is the lowest
-n-well voltage, leaves the truncation error loose (trtol 15), which halves
-its time points and moves `nwell_min` by under 1 mV. The clamp rows of the
-model and the planted model fault have a bench of their own, `model_clamp`,
-which runs the model's clamp, driver and tie decks in seconds, where the
-fault reran the whole model bench with its transistor sweep at every corner
-(166 s of the earlier run). Each changed bench was run at every corner and
-both supplies (`signoff sim signoff/wurgate.toml BENCH --corner
-tt,ss_cold,ss_hot,ff_hot --at vdd=2.0,4.2 --samples 0`) against the figures
-of the run of 0e1c66b. With six mismatch samples at ss_cold
-(`signoff sim signoff/wurgate.toml stress --corner ss_cold --at vdd=2.0,4.2
---samples 6`, and `close` the same at 2.0 V) the largest gate-source voltage
-is 4.788 V and `nwell_min` reads -0.071 to -0.076 V.
-
-What holds the rest is the pump. Each clock edge takes about 100 time points
-through its gate chain, and `stress` and `clamp` need Gear's method at the
-default truncation error there. Gear at 5 ns reads the start-up gate spike on
-the pump's bottom-plate switch 8 mV under a 0.5 ns reference. A looser
-truncation error, or the trapezoidal rule with damping, reads it 8 to 35 mV
-lower still, and the trapezoidal rule without damping 0.1 V high. These
-step figures come from the `clamp` deck of a sign-off run folder at ss_cold
-and 4.2 V, rerun with its options changed.
-`pulse` keeps its 1 ns step until its turn-off after a 9 V pulse at ff_hot
-and 4.2 V no longer depends on the step (design failures, section 22).
+On this machine CI does not meet its 15-minute aim, by about 700 s, and the
+longest `stress` run (223 s) is above a third of its 10-minute time-out. Its
+eight cores give about 4.3 times the throughput of one (a fixed Python loop
+takes 5.7 s alone and 8.4 to 11.9 s each with eight at once). The review of
+the fourth release timed commit 0e1c66b at 844 s on an idle 8-core machine,
+where it took 1710 s here; at that ratio this commit would take about 790 s
+there, which was not measured. What holds the time is the pump: each clock
+edge takes about 100 time points through its gate chain, and every bench
+runs it while the switch is closed. `stress` and `clamp` need Gear's method
+at the default truncation error there, because a looser one reads the
+start-up gate spike on the pump's bottom-plate switch 8 to 35 mV low.
 
 `signoff run signoff/wurgate.toml` ends in `SIGNOFF OPEN` when every run
-gives its figures, with the two rows of section 2 that are out of reach, and
+gives its figures, with the three rows of section 2 that are out of reach, and
 `signoff run signoff/wurgate_core.toml` ends in `SIGNOFF OPEN` with the two
 rows of the switch and the pump, which are not drawn yet.
 
@@ -264,8 +245,8 @@ make test
 `make bench BENCH=ron CORNER=ss_hot` runs one bench at one corner,
 `make layout` draws the core, `make crossings` runs the corner crossings,
 `make budget` prints the on-resistance budget and `make plots` redraws the
-figures in `doc/` from the last whole sign-off run. Six targets run outside
-CI: `make pacing` runs the model bench at tt and the model over the pacing
+figures in `doc/` from the last whole sign-off run. Eight targets run
+outside CI: `make pacing` runs the model bench at tt and the model over the pacing
 trains of the datasheet, `make pacing-check` simulates one pacing phase in
 transistors (about 13 minutes) and compares the model with it,
 `make injection` compares the charge of a close after a high pulse,
@@ -275,7 +256,11 @@ at every corner and both supplies and reports how long the on-resistance
 stays under 10 ohm (configuration `sweeps/holdup.toml`), and
 `make pwell-charge` measures the junction charge at the driver's NC node on a
 fast falling generator edge at every corner and both supplies
-(configuration `sweeps/pwell_charge.toml`).
+(configuration `sweeps/pwell_charge.toml`). `make turnoff` runs the turn-off
+bench with four mismatch samples at every corner, both supplies and VIN 0.1,
+4.5 and 9 V (configuration `sweeps/turnoff.toml`, about 20 minutes on eight
+cores), and `make edge` steps IN by 9 V in 10, 30 and 100 ns on the open
+switch at ss_cold and ff_hot (configuration `sweeps/edge.toml`).
 
 The project needs `signoff`, the sign-off tool installed on the machine
 (`signoff help`), together with ngspice, Magic, netgen, KLayout and the SKY130
@@ -293,9 +278,9 @@ signed off.
 |---|---|
 | `spice/` | one subcircuit per block |
 | `layout/` | one Magic Tcl script per drawn block |
-| `benches/` | ngspice testbenches: pulse, ron, stress, clamp, close, loop, leak, idle, core_clamp, core_driver, core_shifter for the drawn blocks, pacing_pulse, injection and holdup; `benches/model/` holds the model's block decks and its transistor sweep |
+| `benches/` | ngspice testbenches: pulse, ron, turnoff, stress, clamp, close, pump, loop, leak, idle, edge, core_clamp, core_driver, core_shifter for the drawn blocks, pacing_pulse, injection and holdup; `benches/model/` holds the model's block decks and its transistor sweep |
 | `wurgate/` | model and pacing trains, on-resistance budget, raw-file reader, stress measurement, plots, layout pictures |
 | `tests/` | tests of the Python code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
-| `crossings/`, `sweeps/`, `pacing/` | configurations of the corner crossings, the leakage over temperature, the hold-up after clock loss, the junction charge per fast fall (with its deck) and the pacing phase, outside CI |
+| `crossings/`, `sweeps/`, `pacing/` | configurations of the corner crossings, the leakage over temperature, the hold-up after clock loss, the turn-off over mismatch, the edges on the open switch, the junction charge per fast fall (with its deck) and the pacing phase, outside CI |
 | `doc/` | datasheet, design review table, design failures, corner crossings, figures; `doc/attempts/` holds the records of the rows that are out of reach |

@@ -156,9 +156,10 @@ The timing figures are read on the pulses of the `pulse` bench (electrode
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Command |
 |---|---|---|---|---|---|---|---|
-| Wake-up | CTRL rising to on-resistance within twice its final value, VIN 0.1 V | 0.52 | 0.54 | 0.89 | us | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
+| Wake-up | CTRL rising to on-resistance within twice its final value, VIN 0.1 V | 0.51 | 0.54 | 0.90 | us | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
 | Wake-up, model | the same, VCC 2.0 V | 0.59 | 0.65 | 0.80 | us | model | `signoff sim signoff/wurgate.toml model --corner ss_hot` |
-| Turn-off | CTRL falling to switch current under 10 uA | 0.14 | 0.17 | 0.36 | us | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_cold` |
+| Turn-off | CTRL falling to switch current under 10 uA | 0.26 | 0.34 | 0.48 | us | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_cold` |
+| Turn-off after a close at VIN 9 V, mismatch | 20 samples, ff_hot, 4.2 V, last time above 10 uA | 0.251 | | 0.257 | us | extracted core | `signoff sim signoff/wurgate.toml turnoff --samples 20` |
 | Clamp settling | VCC ramp with VIN at 9 V, then CTRL, to 5 % of the clamp voltage | 0.50 | | 1.30 | us | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_hot` |
 | Power-up with CTRL high | VCC good to on-resistance within twice its final value, VIN 0.1 V, VCC 0 to 2.0 or 4.2 V in 10 us | 0 | 0 | 0 | us | extracted core | `signoff sim signoff/wurgate.toml close --corner ss_cold` |
 | Slew window | arming (ON high and DRV switched) to the end of the strong pull-down, VCC 2.0 V | | 1.16 | | us | model deck `window` | `signoff sim signoff/wurgate.toml model --corner tt` |
@@ -213,22 +214,24 @@ core). The on-resistance and VNEG before the stop are averages over the last
 
 | Corner | VCC (V) | On-resistance before the stop (ohm) | VNEG before the stop (V) | Hold-up (us) | VNEG at 10 ohm (V) | Turn-off, clock stopped (us) |
 |---|---|---|---|---|---|---|
-| tt      | 2.0 | 7.31 | -1.975 |  7.46 | -1.567 | 0.18 |
-| tt      | 4.2 | 4.85 | -4.130 | 22.09 | -1.560 | 0.10 |
-| ss_cold | 2.0 | 6.93 | -1.979 |  8.82 | -1.585 | 0.23 |
-| ss_cold | 4.2 | 3.96 | -4.140 | 28.48 | -1.579 | 0.13 |
-| ss_hot  | 2.0 | 8.90 | -1.975 |  4.57 | -1.760 | 0.23 |
-| ss_hot  | 4.2 | 6.31 | -4.122 | 22.53 | -1.753 | 0.15 |
-| ff_hot  | 2.0 | 7.79 | -1.969 |  5.82 | -1.560 | 0.15 |
-| ff_hot  | 4.2 | 6.28 | -4.108 | 15.83 | -1.551 | 0.10 |
+| tt      | 2.0 | 7.32 | -1.973 |  6.87 | -1.563 | 0.33 |
+| tt      | 4.2 | 4.85 | -4.128 | 20.30 | -1.555 | 0.26 |
+| ss_cold | 2.0 | 6.94 | -1.977 |  8.09 | -1.582 | 0.39 |
+| ss_cold | 4.2 | 3.96 | -4.134 | 26.03 | -1.575 | 0.32 |
+| ss_hot  | 2.0 | 8.91 | -1.973 |  4.25 | -1.756 | 0.40 |
+| ss_hot  | 4.2 | 6.31 | -4.138 | 20.95 | -1.748 | 0.36 |
+| ff_hot  | 2.0 | 7.80 | -1.967 |  5.39 | -1.556 | 0.27 |
+| ff_hot  | 4.2 | 6.28 | -4.111 | 14.66 | -1.545 | 0.24 |
 
 The on-resistance passes 10 ohm once VNEG has risen to about -1.6 V at
 either supply, so the hold-up is set by the distance from -VCC to that
 level. It is shortest at ss_hot and 2.0 V, where the on-resistance starts
-closest to 10 ohm. Turn-off still works without the clock: the current falls
-under 10 uA within 0.10 to 0.23 us of CTRL, inside the 1 us limit and no
-slower than with the clock running. VNEG goes on rising after the hold-up,
-to between -0.72 and -0.05 V by the end of the 60 us run, which leaves VSG
+closest to 10 ohm. The arm of the slew window draws 2 to 4 uA from VCC into
+VNEG while closed, which shortens the hold-up by about 7 % (4.57 us before it
+at ss_hot and 2.0 V). Turn-off still works without the clock: the current
+falls under 10 uA within 0.24 to 0.40 us of CTRL, inside the 1 us limit and
+no slower than with the clock running. VNEG goes on rising after the hold-up,
+to between -0.62 and +0.02 V by the end of the 60 us run, which leaves VSG
 at VIN 0.1 V under a threshold, so there the switch ends open. Higher
 stimulus levels were not run without the clock. The macro does not detect a
 lost clock, so CLK must run for as long as CTRL is high.
@@ -289,7 +292,7 @@ pulse) and the start-up of the `clamp` bench.
 | VDS, any 5 V device | every state and transient | 9.06 | 9.14 (4.2 V) | 9.24 | V | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
 | Clamp loop phase margin | slew window, VIN 1, 5 and 9 V | 64.9 | | 95.8 | deg | extracted core | `signoff sim signoff/wurgate.toml loop --corner ss_cold` |
 | Lowest n-well voltage at a close or open | VIN 0.1 V, from rest and after 0.3 and 0.8 us pulses, 10 ohm and 1 Mohm generators, and at power-up with CTRL high | -0.074 | | -0.020 | V | extracted core | `signoff sim signoff/wurgate.toml close --corner ss_cold` |
-| n+ forward bias in the tie | the same closes and opens | 0.18 | | 0.49 | V | extracted core | `signoff sim signoff/wurgate.toml close --corner ss_cold` |
+| n+ forward bias in the tie | the same closes and opens | 0.07 | | 0.24 | V | extracted core | `signoff sim signoff/wurgate.toml close --corner tt --at vdd=4.2` |
 
 #### 4.3.1 Edges on the open switch
 
