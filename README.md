@@ -214,6 +214,15 @@ segment of its own at tt and 4.2 V took 51 s against 61 s at the default
 twice at tt and 3.0 V, once for the typical function row and once for the
 active-current row.
 
+With six mismatch samples at the worst corners, outside CI, the stress
+figures hold (`signoff sim signoff/wurgate.toml stress --corner ss_cold --at vdd=4.2
+--samples 6`: largest gate-source voltage 4.780
+to 4.784 V), and so do the wake-up and the turn-off (`signoff sim
+signoff/wurgate.toml pulse --corner ss_hot --at vdd=2.0 --samples 6`: 0.892
+to 0.908 us and 0.441 to 0.448 us). `close` at ss_cold and 2.0 V with six
+samples gives `nwell_min` of -0.071 to -0.076 V and the tie's forward bias
+0.197 to 0.222 V.
+
 On this machine CI does not meet its 15-minute aim, by about 700 s, and the
 longest `stress` run (223 s) is above a third of its 10-minute time-out. Its
 eight cores give about 4.3 times the throughput of one (a fixed Python loop
