@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 BENCH   ?= pulse
 
-.PHONY: setup sim bench test pytest layout signoff crossings leak-temp holdup turnoff edge pwell-charge pacing pacing-check injection budget plots pending clean
+.PHONY: setup sim bench test pytest layout signoff crossings leak-temp holdup turnoff release edge pwell-charge pacing pacing-check injection budget plots pending clean
 
 # setup
 setup:
@@ -62,6 +62,10 @@ holdup: layout
 # turn-off over mismatch at every corner, supply and VIN, outside CI
 turnoff: layout
 	signoff run sweeps/turnoff.toml --only spec -j $(or $(JOBS),2) --out build/turnoff
+
+# turn-off with the generator returning, edge stepped and mismatch, outside CI
+release: layout
+	signoff run sweeps/release.toml --only spec -j $(or $(JOBS),2) --out build/release
 
 # fast IN edges on the open switch, outside CI
 edge: layout

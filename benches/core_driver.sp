@@ -32,7 +32,7 @@ Vwin    win_s   0       pwl(0 0  1u 0  1.002u {vdd}  2.2u {vdd}  2.202u 0
 Rwin    win_s   win     1k
 
 XSW     in  out g  s                wurgate_switch
-XTIE    s   g   on win vcc 0        wurgate_tie
+XTIE    s   g   on win vcc 0 vneg   wurgate_tie
 XDRV    g   pd  drv bst vneg 0 vcc  wurgate_driver
 
 .control

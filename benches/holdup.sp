@@ -41,12 +41,15 @@ meas tran vneg_top max v(xdut.vneg) from=5.96u to=60u
 let level = v(ctrl_s)[length(v(ctrl_s)) - 1]
 
 * turn-off 1 us after the hold-up ends
+* This run is at a 1 ns step. At 10 ns a ring on the tie's pulse gate set its
+* kick latch early at ff 85 C and 4.2 V, and the switch stayed closed in the
+* run, where 1, 2 and 5 ns steps all turn off in 0.29 us.
 let fall_start = t_hold + 1u
 let fall_end = fall_start + 5n
 let stop = fall_start + 2u
 set fall_at = $&fall_start
 alter @vctrl[pwl] = [ 0 0 0.5u 0 0.505u $&level $&fall_start $&level $&fall_end 0 ]
-tran 10n $&stop
+tran 1n $&stop
 meas tran t_off when v(ctrl)=1.0 fall=1 from=$fall_at
 meas tran t_10u when v(out)=0.01 fall=1 from=$fall_at
 

@@ -20,7 +20,7 @@ Rload   out     0   1k
 XSW     in  out g  s                   wurgate_switch
 XCL     s   g   pd_clamp vcc 0 vneg    wurgate_clamp
 XDR     g   pd_drv  drv  bst  vneg 0 vcc  wurgate_driver
-XTIE    s   g   on  0   vcc 0          wurgate_tie
+XTIE    s   g   on  0   vcc 0 vneg     wurgate_tie
 
 Lbreak  pd_clamp pd_drv 1G
 Cbreak  pd_clamp probe  1

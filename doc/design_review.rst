@@ -597,3 +597,22 @@ re-closes after 50 to 600 ns with VNEG charged run a full window with S above
 Not run by either review: short CTRL pulses of 50 to 300 ns on the new
 one-shot timing, EN rising after VCC with CTRL high, VCC dipping while
 closed, ramps slower than 100 us, and the turn-off cases at a 1 ns step.
+
+9. Findings after the reviews
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - F14
+     - Generator returning from 9 to 0.1 V within 0.8 us before to 0.3 us
+       after CTRL falls: the switch stayed closed up to 91 us
+     - critical
+     - Kick taken into VNEG, and repeated after a gap
+     - rows ``turn_off_return``, ``_half``, ``_slow``

@@ -20,7 +20,7 @@ XDR    G    PD   DRV  BST  VNEG GND  VCC  wurgate_driver
 XSH    ON   DRV  DRVB VCC  GND  VNEG    wurgate_shifter
 XWIN   ON   DRV  WIN  VCC  GND  VNEG    wurgate_window
 XSB    WIN  BST  BSTB VCC  GND  VNEG    wurgate_shifter
-XTIE   S    G    ON   WIN  VCC  GND     wurgate_tie
+XTIE   S    G    ON   WIN  VCC  GND  VNEG  wurgate_tie
 XPU    CLK  ON   VCC  GND  VNEG         wurgate_pump
 
 .ends wurgate

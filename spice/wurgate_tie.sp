@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * wurgate_tie.sp  gate tie with pulsed pull-up
 * ----------------------------------------------------------------------------
-.subckt wurgate_tie S G ON WIN VCC GND
+.subckt wurgate_tie S G ON WIN VCC GND VNEG
 
 * ----------------------------------------------------------------------------
 * S domain
@@ -17,24 +17,22 @@ XCS   S    GND  sky130_fd_pr__cap_mim_m3_1 W=70 L=70
 XRH   S    G    GND  sky130_fd_pr__res_high_po W=0.35 L=1500  $ 1.5 Mohm, 2.5 uA at VSG 3.7 V
 
 * pull-up
-* W 60 lifts the gate and its compensation capacitor within the pulse at
-* VSG 1.8 V, ss -20 C and 2.0 V. At W 100 it drew 15 mA from S at 4.2 V and
-* the drop across the closing switch pulled the S n-well 0.33 V below GND.
+* W 60 lifts the gate and its compensation capacitor within 0.1 us of a kick
+* at ss -20 C and 2.0 V. At W 100 it drew 15 mA from S at 4.2 V and the drop
+* across the closing switch pulled the S n-well 0.33 V below GND.
 XMPU  G    P    S    S    sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * pull-up gate coupling and hold
 * 1.15 pF against about 0.2 pF on P couples 0.8 to 0.9 of the K step. The
-* 1 Mohm hold gives 1.4 us, so P loses under 15% over the pulse, and brings P
-* back to S within a microsecond after a falling S edge leaves it 0.5 V above.
+* 1 Mohm hold gives 1.4 us, long against the 0.1 us that the pull-up needs.
 XCC   P    K    sky130_fd_pr__cap_mim_m3_1 W=24 L=24
 XRP   S    P    GND  sky130_fd_pr__res_high_po W=0.35 L=1000
 
 * pull-up gate clamp
-* Three diodes stay off for the pulse at every supply, so the kick never
-* draws current from S, and hold VSG at 4.5 V for a 90 V/us S edge with ON low
+* Three diodes hold VSG at 4.5 V for a 90 V/us S edge with ON low
 * (ss -20 C). With two, the clamp ate the kick at 4.2 V and its current pulled
 * the open switch's S 0.3 V below GND. The drain junctions of MD3 and ML are
-* the only clamp above S, so P can sit 0.5 to 1 V over S for a short time.
+* the only clamp above S, so P can sit 0.5 to 1 V over S after S falls.
 XMD1  D1   D1   S    S    sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMD2  D2   D2   D1   S    sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMD3  P    P    D2   S    sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
@@ -89,8 +87,8 @@ XMP2  DB   X1   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58
 
 * end delay, falling edge only
 * The pulse ends 1.3 us after ON at ss -20 C and 2.0 V and 0.8 us after it at
-* ff 85 C, three times the 240 ns that the pull-up needs at ss -20 C. Once G
-* has reached S the pull-up carries nothing, so a long pulse costs nothing.
+* ff 85 C, after the second kick has had time to lift G. Once G has reached S
+* the pull-up carries nothing, so a long pulse costs nothing.
 XMN3  Y2   ONB  GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP3  X2   ONB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XR2   X2   Y2   GND  sky130_fd_pr__res_high_po W=0.35 L=3000
@@ -100,6 +98,43 @@ XMN4  EB   X2   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29
 XMP4  EB   X2   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN5  E    EB   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP5  E    EB   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* refresh delay, falling edge only
+* A generator edge that takes S down while the first kick acts leaves P at
+* its drain junctions above S, and the pull-up off with G still low. K is
+* lifted at 1.7 times the fire delay (0.58 us at ss -20 C, 0.36 us at ff 85 C),
+* so P comes back to those junctions wherever S went, and then falls again.
+* Any 100 ns edge that spoils the first kick has ended by then, and the second
+* kick lifts G within 0.9 us of ON at the slow corners and 2.0 V.
+XMN12 Y3   ONB  GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP12 X3   ONB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR3   X3   Y3   GND  sky130_fd_pr__res_high_po W=0.35 L=1370
+XCY3  Y3   GND  sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XC3   X3   GND  sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XMN13 DM   X3   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP13 DM   X3   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gap, 105 ns at ss -20 C and 2.0 V, 70 ns at ff 85 C, three time constants
+* of K's rise
+XMN14 Y4   DM   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP14 X4   DM   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR4   X4   Y4   GND  sky130_fd_pr__res_high_po W=0.35 L=250
+XCY4  Y4   GND  sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XC4   X4   GND  sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XMN15 DM2  X4   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP15 DM2  X4   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN16 DM2B DM2  GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP16 DM2B DM2  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gap gate, ONB and DM and not DM2
+XMN17 GAPB ONB  NG1  GND  sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN18 NG1  DM   NG2  GND  sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN19 NG2  DM2B GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XCG1  NG1  GND  sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCG2  NG2  GND  sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XMP17 GAPB ONB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP18 GAPB DM   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP19 GAPB DM2B VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN20 GAP  GAPB GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP20 GAP  GAPB VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pulse gate
 * ONB is the third input, so the race of the two delays on ON rising cannot
@@ -115,24 +150,70 @@ XMP7  N3   E    VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58
 XMP8  N3   ONB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * coupling capacitor driver
-* K must stay stiff while the lock passes S edges into the capacitor, and its
-* rising edge is kept slower than its fall to limit the kick of P above S.
 XMN9  KB   N3   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP9  KB   N3   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* The kick is held near 2.5 V at any supply, as the pull-down's drive is: a
-* long pull-down fights two PMOS diodes from VCC, which only conduct above
-* about 3 V. Kicked by the whole 4.2 V, the pull-up drew enough charge from S
-* to take an open switch 0.36 V below GND.
-XMN10 K    KB   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=4  L=2   ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 60 uA at 2.0 V, 0.5 mA at 4.2 V
-* The pulse ends through 100 kohm, so K rises in about 150 ns. A fast rise
+
+* K pull-down, a mirror into VNEG, on for each kick but not the gap
+* After a fast fall of S, P rests up to 0.8 V above S on its drain junctions,
+* so the kick must take P more than 2.5 V down to turn the pull-up on at
+* ss -20 C and 2.0 V. K therefore falls below GND, into VNEG, which the pump
+* still holds at the fire. The feed is split at KY, whose two diodes hold the
+* mirror near 3 uA in and 20 uA out at either supply.
+XMKL  KL   KZ   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKJ  KJ   GAP  KL   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKI  KI   N3   KJ   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRKI  KI   KY   GND  sky130_fd_pr__res_high_po W=0.35 L=700
+XMKY1 KY   KY   KY2  VNEG sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKY2 KY2  KY2  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRKY  KY   KG   GND  sky130_fd_pr__res_high_po W=0.35 L=430
+* 1 Mohm holds the mirror off between kicks, where leakage of the switches
+* above left it sinking from K into VNEG all the time ON was high.
+XRKG  KG   VNEG GND  sky130_fd_pr__res_high_po W=0.35 L=1080
+XMKD  KG   KG   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKS  K    KG   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* three PMOS diodes from VCC set the kick at 4.2 V
+XMKF1 KF1  KF1  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMKF2 KF2  KF2  KF1  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMKF3 K    K    KF2  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* mirror cut, latched for the rest of the kick once the diodes conduct
+* Fighting the diodes, the mirror took 50 pC a turn-off from VNEG at 4.2 V
+* after the pump had stopped, and the pump's negative-side switches were then
+* forward biased 0.55 V at the next close. The latch cuts the feed at the
+* bottom of the fall, and N3 or GAP clears it.
+XMKFC KZ   KF1  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRKZ  KZ   GND  GND  sky130_fd_pr__res_high_po W=0.35 L=2150
+XMKZN KZB  KZ   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKZP KZB  KZ   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKZK KZ   KZB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKZ1 KZ   N3   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKZ2 KZ   GAP  GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* GND-gated clamp, K no lower than about -1.1 V
+* An S edge during a kick drags K down through the capacitor, and this clamp
+* supplies it from GND, so K stays at least 0.6 V above VNEG and the mirror's
+* drain is never forward biased. It sets the kick at 2.0 V.
+XMKC  GND  GND  K    VNEG sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* soft pull-up outside the pulse
+* K rises through 100 kohm at the pulse end, in about 150 ns. A fast rise
 * lifted P 1 V over S, and the step that S took through the drain junctions
-* reached OUT as a 30 uA spike 1.3 us after CTRL fell. XMP11 keeps K stiff
-* while ON is high.
+* reached OUT as a 30 uA spike 1.3 us after CTRL fell. With ON low and no
+* pulse, K stays soft, so P can follow a fast S edge through the capacitor.
 XMP10 KR   KB   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRK   KR   K    GND  sky130_fd_pr__res_high_po W=0.35 L=100
-XMP11 K    ONB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ 0.1 mA at 0.25 V drop
-XMKF1 KF   KF   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=100 L=0.5 ad=29 as=29 pd=200.58 ps=200.58
-XMKF2 K    K    KF   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=100 L=0.5 ad=29 as=29 pd=200.58 ps=200.58
+
+* K held stiff from ON rising until the fire
+* With K soft, a fast fall of S dragged K down through the capacitor, and a
+* fire before K recovered lost up to 2.3 V of the kick.
+XMP11 K    DB   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* refresh pull-up for the gap
+* 22 kohm gives a rise of about 35 ns, slow enough to keep the step into OUT
+* under 10 uA and fast enough to finish within the gap.
+XMKR  KRF  GAPB VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRKR  KRF  K    GND  sky130_fd_pr__res_high_po W=0.35 L=24
 
 * ----------------------------------------------------------------------------
 * S floor, on for the slew window and the turn-off

@@ -18,7 +18,7 @@ Rs      s_src   s   10
 XSW     in  out g  s                   wurgate_switch
 XCL     s   g   pd  vcc 0 vneg         wurgate_clamp
 XDR     g   pd  drv bst vneg 0 vcc     wurgate_driver
-XTIE    s   g   on  0   vcc 0          wurgate_tie
+XTIE    s   g   on  0   vcc 0 vneg     wurgate_tie
 
 .control
 set num_threads=1

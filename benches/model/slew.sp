@@ -17,7 +17,7 @@ Rload   out     0   1k
 XSW     in  out g  s                   wurgate_switch
 XCL     s   g   pd  vcc 0 vneg         wurgate_clamp
 XDR     g   pd  drv bst vneg 0 vcc     wurgate_driver
-XTIE    s   g   on  win vcc 0          wurgate_tie
+XTIE    s   g   on  win vcc 0 vneg     wurgate_tie
 
 .control
 set num_threads=1

@@ -3,8 +3,8 @@
 wurgate is a self-protected stimulation switch macro for an implantable
 neurostimulator on SKY130. It connects a pulse generator (IN) to an electrode
 (OUT) at 0.1 to 9 V and up to 30 mA, runs from a 2.0 to 4.2 V battery (VCC)
-over -20 to 85 C, draws about 12 nA while idle at 85 C and is fully on within
-0.9 us of CTRL.
+over -20 to 85 C, draws about 16 nA while idle at 85 C with both terminals
+near GND and is fully on within 0.9 us of CTRL.
 
 The switch is two `pfet_g5v0d10v5` devices of 4.4 mm and L 0.6 um in series,
 with their sources and n-wells joined at S, so no body diode conducts while it
@@ -21,7 +21,10 @@ copy path the stack absorbs that small current, so little of the stimulus
 leaves the IN to OUT path. When
 CTRL falls, the shifters release the pull-down, and once the tie's lock has
 let go a one-shot fires a capacitively coupled pull-up that lifts G to S, and a resistor then holds VGS
-at 0 with no static current. Around both edges, while the slew window or the
+at 0 with no static current. The kick takes the coupling capacitor's lower
+plate into VNEG, and is repeated once after a short gap, so a generator that
+returns to its baseline as CTRL falls cannot leave the pull-up's gate above
+its threshold. Around both edges, while the slew window or the
 turn-off runs, an NMOS from VCC holds S near GND, so the charge that the gate
 and its compensation capacitor draw from S before the channel forms comes
 through a channel and not through the switch's junctions.
@@ -52,8 +55,8 @@ The macro is split into the blocks below, one SPICE subcircuit a file in
         +-------------------------+     +-----------------------+
         |  wurgate_tie                       wurgate_clamp       |
         |  hold resistor, pulsed pull-up     diode stack S to G, |
-        |  one-shot, ON-gated lock,          copy via GND, VCC   |
-        |  S floor from VCC                  and VNEG mirrors    |
+        |  one-shot, two kicks into VNEG,    copy via GND, VCC   |
+        |  ON-gated lock, S floor from VCC   and VNEG mirrors    |
         +------------^------------+                              |
                      |            |          +---------+---------+
    CTRL o--+        ON            G                    | PD
@@ -81,7 +84,7 @@ The ports of each block are given below.
 | `wurgate_driver` | G PD DRV BST VNEG GND VCC | W 100 cascode in its own p-well, GND-gated PMOS keeper, W 5 slew pull-down with 200 kohm PD bias and two-diode limit, hold mirror with a clamped feed (drawn) |
 | `wurgate_shifter` | A Y YB VCC GND VNEG | current injected from VCC into a VNEG-domain mirror, resistor load, buffers; one for ON (DRV), one for the slew window (BST) (drawn) |
 | `wurgate_window` | ON DRV WIN VCC GND VNEG | armed by ON once DRV stands a threshold above VNEG (NMOS into VNEG from a 2 Mohm load, ratioed reader), 880 kohm and 2.2 pF delay on arming, reset on ON falling, WIN = armed and not delayed |
-| `wurgate_tie` | S G ON WIN VCC GND | 1.5 Mohm hold, W 60 pull-up, 1.15 pF coupling with the kick held near 2.7 V, three-diode gate clamp, ON-gated lock with a Widlar sink, one-shot that fires after the lock's release (0.2 to 0.34 us) and lasts to 0.8 to 1.3 us, 10 pF S reservoir, S floor (W 100 NMOS from VCC) during the slew window and the turn-off |
+| `wurgate_tie` | S G ON WIN VCC GND VNEG | 1.5 Mohm hold, W 60 pull-up, 1.15 pF coupling, three-diode gate clamp, ON-gated lock with a Widlar sink, one-shot that fires after the lock's release (0.2 to 0.34 us), kicks again after a 70 to 105 ns gap at 0.36 to 0.58 us and lasts to 0.8 to 1.3 us, kick pulled into VNEG by a latched mirror and set by three VCC diodes and a GND-gated clamp, 10 pF S reservoir, S floor (W 100 NMOS from VCC) during the slew window and the turn-off |
 | `wurgate_pump` | CLK ON VCC GND VNEG | run delay of 0.2 to 0.35 us after ON falls, clock gate, two-phase drive, 200 pF flying capacitor, 120 pF reservoir, park resistors |
 
 ## 2. Results
@@ -254,7 +257,7 @@ make test
 `make bench BENCH=ron CORNER=ss_hot` runs one bench at one corner,
 `make layout` draws the core, `make crossings` runs the corner crossings,
 `make budget` prints the on-resistance budget and `make plots` redraws the
-figures in `doc/` from the last whole sign-off run. Eight targets run
+figures in `doc/` from the last whole sign-off run. Nine targets run
 outside CI: `make pacing` runs the model bench at tt and the model over the pacing
 trains of the datasheet, `make pacing-check` simulates one pacing phase in
 transistors (about 13 minutes) and compares the model with it,
@@ -268,8 +271,14 @@ fast falling generator edge at every corner and both supplies
 (configuration `sweeps/pwell_charge.toml`). `make turnoff` runs the turn-off
 bench with four mismatch samples at every corner, both supplies and VIN 0.1,
 4.5 and 9 V (configuration `sweeps/turnoff.toml`, about 20 minutes on eight
-cores), and `make edge` steps IN by 9 V in 10, 30 and 100 ns on the open
-switch at ss_cold and ff_hot (configuration `sweeps/edge.toml`).
+cores), `make release` steps the start of the generator's return from 9 V
+to 0.1 V in 100 ns every 50 to 200 ns from 0.8 us before to 0.5 us after
+CTRL falls at every corner and both supplies, and runs its slowest case over
+ten mismatch samples at ss_cold and ss_hot (configuration
+`sweeps/release.toml`, 140 runs, 15 minutes with `JOBS=3` beside other
+simulations), and `make edge`
+steps IN by 9 V in 10, 30 and 100 ns on the open switch at ss_cold and
+ff_hot (configuration `sweeps/edge.toml`).
 
 The project needs `signoff`, the sign-off tool installed on the machine
 (`signoff help`), together with ngspice, Magic, netgen, KLayout and the SKY130
@@ -287,9 +296,9 @@ signed off.
 |---|---|
 | `spice/` | one subcircuit per block |
 | `layout/` | one Magic Tcl script per drawn block |
-| `benches/` | ngspice testbenches: pulse, ron, turnoff, stress, clamp, close, pump, loop, leak, idle, edge, core_clamp, core_driver, core_shifter for the drawn blocks, pacing_pulse, injection and holdup; `benches/model/` holds the model's block decks and its transistor sweep |
+| `benches/` | ngspice testbenches: pulse, ron, turnoff, release, stress, clamp, close, pump, loop, leak, idle, edge, core_clamp, core_driver, core_shifter for the drawn blocks, pacing_pulse, injection and holdup; `benches/model/` holds the model's block decks and its transistor sweep |
 | `wurgate/` | model and pacing trains, on-resistance budget, raw-file reader, stress measurement, plots, layout pictures |
 | `tests/` | tests of the Python code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
-| `crossings/`, `sweeps/`, `pacing/` | configurations of the corner crossings, the leakage over temperature, the hold-up after clock loss, the turn-off over mismatch, the edges on the open switch, the junction charge per fast fall (with its deck) and the pacing phase, outside CI |
+| `crossings/`, `sweeps/`, `pacing/` | configurations of the corner crossings, the leakage over temperature, the hold-up after clock loss, the turn-off over mismatch, the turn-off with the generator returning, the edges on the open switch, the junction charge per fast fall (with its deck) and the pacing phase, outside CI |
 | `doc/` | datasheet, design review table, design failures, corner crossings, figures; `doc/attempts/` holds the records of the rows that are out of reach |

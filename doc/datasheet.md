@@ -3,8 +3,8 @@
 wurgate is a self-protected stimulation switch macro for an implantable
 neurostimulator on SKY130. It connects a pulse generator (IN) to an electrode
 (OUT) at 0.1 to 9 V and up to 30 mA with at most 8.7 ohm, runs from a 2.0 to
-4.2 V battery (VCC) over -20 to 85 C, draws about 12 nA while idle at 85 C and
-is fully on within 0.9 us of CTRL. Its gate-source voltage is held under the
+4.2 V battery (VCC) over -20 to 85 C, draws about 16 nA while idle at 85 C
+with both terminals near GND and is fully on within 0.9 us of CTRL. Its gate-source voltage is held under the
 5 V oxide rating at any stimulus level by a self-biased clamp loop, with no
 trim.
 
@@ -34,7 +34,10 @@ mirror of 8 to 20 uA then keeps G down, and the stack absorbs that small
 current where the clamp holds, so little of the stimulus leaves the IN to OUT
 path. When CTRL falls, the shifters release the pull-down, and once the tie's lock has
 let go a one-shot fires a capacitively coupled pull-up that lifts G to S, and a 1.5 Mohm resistor then
-holds VGS at 0 with no static current. The pump runs only while CTRL and EN
+holds VGS at 0 with no static current. The kick takes the coupling
+capacitor's lower plate into VNEG, which the pump still holds, and is
+repeated once after a short gap, so the turn-off holds when the generator
+returns to its baseline as CTRL falls (section 4.2.3). The pump runs only while CTRL and EN
 are high, from the 10 MHz CLK.
 
 Until G is a threshold below S, the gate and the 29 pF compensation capacitor
@@ -59,8 +62,8 @@ The macro is split into the blocks below, one SPICE subcircuit a file in
         +-------------------------+     +-----------------------+
         |  wurgate_tie                       wurgate_clamp       |
         |  hold resistor, pulsed pull-up     diode stack S to G, |
-        |  one-shot, ON-gated lock,          copy via GND, VCC   |
-        |  S floor from VCC                  and VNEG mirrors    |
+        |  one-shot, two kicks into VNEG,    copy via GND, VCC   |
+        |  ON-gated lock, S floor from VCC   and VNEG mirrors    |
         +------------^------------+                              |
                      |            |          +---------+---------+
    CTRL o--+        ON            G                    | PD
@@ -88,7 +91,7 @@ The blocks and their ports are listed below.
 | `wurgate_driver` | G PD DRV BST VNEG GND VCC | W 100 cascode in its own p-well, GND-gated PMOS keeper, W 5 slew pull-down with 200 kohm PD bias and two-diode limit, hold mirror with a clamped feed (drawn) |
 | `wurgate_shifter` | A Y YB VCC GND VNEG | current injected from VCC into a VNEG-domain mirror, resistor load, buffers; one for ON (DRV), one for the slew window (BST) (drawn) |
 | `wurgate_window` | ON DRV WIN VCC GND VNEG | armed by ON once DRV stands a threshold above VNEG (NMOS into VNEG from a 2 Mohm load, ratioed reader), 880 kohm and 2.2 pF delay on arming, reset on ON falling, WIN = armed and not delayed |
-| `wurgate_tie` | S G ON WIN VCC GND | 1.5 Mohm hold, W 60 pull-up, 1.15 pF coupling, three-diode gate clamp, ON-gated lock with a Widlar sink, one-shot that fires after the lock's release (0.2 to 0.34 us) and lasts to 0.8 to 1.3 us, 10 pF S reservoir, S floor (W 100 NMOS from VCC) during the slew window and the turn-off |
+| `wurgate_tie` | S G ON WIN VCC GND VNEG | 1.5 Mohm hold, W 60 pull-up, 1.15 pF coupling, three-diode gate clamp, ON-gated lock with a Widlar sink, one-shot that fires after the lock's release (0.2 to 0.34 us), kicks again after a 70 to 105 ns gap at 0.36 to 0.58 us and lasts to 0.8 to 1.3 us, kick pulled into VNEG by a latched mirror and set by three VCC diodes and a GND-gated clamp, 10 pF S reservoir, S floor (W 100 NMOS from VCC) during the slew window and the turn-off |
 | `wurgate_pump` | CLK ON VCC GND VNEG | run delay of 0.2 to 0.35 us after ON falls, clock gate, two-phase drive, 200 pF flying capacitor, 120 pF reservoir |
 
 ## 3. Pins
@@ -109,8 +112,10 @@ through 1 kohm in every testbench.
 IN and OUT may be swapped. Either terminal may carry the current in either
 direction while closed, and the open switch blocks 9 V in either direction.
 While the switch is open, a terminal may move at most 9 V in 100 ns
-(90 V/us). The tie's pull-up follows S through a three-diode clamp, and a
-faster edge leaves too little margin to its 5 V gate limit (section 4.3.1).
+(90 V/us). The tie's pull-up follows S through a three-diode clamp, which
+holds its gate-source voltage 0.52 V under the 5 V limit on such an edge.
+The sign-off holds this edge at every corner and both supplies; faster edges
+were run at two corners only (section 4.3.1).
 
 ## 4. Electrical characteristics
 
@@ -206,7 +211,8 @@ with it. `make holdup` (configuration `sweeps/holdup.toml`, bench
 `benches/holdup.sp`) closes the switch at VIN 0.1 V into 1 kohm with CLK at
 10 MHz, holds CLK low from 5.95 us on and measures the time from the last
 clock edge until the on-resistance passes 10 ohm. CTRL then falls 1 us later
-and the turn-off to 10 uA is read as on the `pulse` bench.
+and the turn-off to 10 uA is read as on the `pulse` bench, in a run at a
+1 ns step.
 
 The results at every corner and both supplies are given below (extracted
 core). The on-resistance and VNEG before the stop are averages over the last
@@ -214,62 +220,104 @@ core). The on-resistance and VNEG before the stop are averages over the last
 
 | Corner | VCC (V) | On-resistance before the stop (ohm) | VNEG before the stop (V) | Hold-up (us) | VNEG at 10 ohm (V) | Turn-off, clock stopped (us) |
 |---|---|---|---|---|---|---|
-| tt      | 2.0 | 7.32 | -1.973 |  6.87 | -1.563 | 0.33 |
-| tt      | 4.2 | 4.85 | -4.128 | 20.30 | -1.555 | 0.26 |
-| ss_cold | 2.0 | 6.94 | -1.977 |  8.09 | -1.582 | 0.39 |
-| ss_cold | 4.2 | 3.96 | -4.134 | 26.03 | -1.575 | 0.32 |
-| ss_hot  | 2.0 | 8.91 | -1.973 |  4.25 | -1.756 | 0.40 |
-| ss_hot  | 4.2 | 6.31 | -4.138 | 20.95 | -1.748 | 0.36 |
-| ff_hot  | 2.0 | 7.80 | -1.967 |  5.39 | -1.556 | 0.27 |
-| ff_hot  | 4.2 | 6.28 | -4.111 | 14.66 | -1.545 | 0.24 |
+| tt      | 2.0 | 7.32 | -1.973 |  6.87 | -1.563 | 0.39 |
+| tt      | 4.2 | 4.85 | -4.121 | 20.30 | -1.555 | 0.34 |
+| ss_cold | 2.0 | 6.94 | -1.977 |  8.10 | -1.582 | 0.47 |
+| ss_cold | 4.2 | 3.96 | -4.135 | 26.05 | -1.575 | 0.40 |
+| ss_hot  | 2.0 | 8.91 | -1.973 |  4.25 | -1.756 | 0.47 |
+| ss_hot  | 4.2 | 6.31 | -4.138 | 20.95 | -1.748 | 0.42 |
+| ff_hot  | 2.0 | 7.80 | -1.967 |  5.39 | -1.556 | 0.32 |
+| ff_hot  | 4.2 | 6.28 | -4.111 | 14.66 | -1.545 | 0.29 |
 
 The on-resistance passes 10 ohm once VNEG has risen to about -1.6 V at
 either supply, so the hold-up is set by the distance from -VCC to that
 level. It is shortest at ss_hot and 2.0 V, where the on-resistance starts
 closest to 10 ohm. The arm of the slew window draws 2 to 4 uA from VCC into
 VNEG while closed, which shortens the hold-up by about 7 % (4.57 us before it
-at ss_hot and 2.0 V). Turn-off still works without the clock: the current
-falls under 10 uA within 0.24 to 0.40 us of CTRL, inside the 1 us limit and
-no slower than with the clock running. VNEG goes on rising after the hold-up,
+at ss_hot and 2.0 V). Turn-off still works without the clock, with VNEG risen to about -1.5 V:
+the current falls under 10 uA within 0.29 to 0.47 us of CTRL, inside the
+1 us limit and within 0.01 us of the turn-off at VIN 0.1 V with the clock
+running (section 4.2.3). VNEG goes on rising after the hold-up,
 to between -0.62 and +0.02 V by the end of the 60 us run, which leaves VSG
 at VIN 0.1 V under a threshold, so there the switch ends open. Higher
 stimulus levels were not run without the clock. The macro does not detect a
 lost clock, so CLK must run for as long as CTRL is high.
 
-#### 4.2.3 Turn-off over mismatch
+#### 4.2.3 Turn-off over mismatch and with the generator returning
 
 When CTRL falls, the tie's lock lets go of the pull-up's gate P within about
 100 ns, and the one-shot fires at twice that at ff_hot (200 ns) and at
 335 ns at ss_cold and 2.0 V, both delays being RC delays with their resistor
-in the drain. The pull-up pulse then lasts until 0.8 to 1.3 us after CTRL,
-and K rises through 100 kohm at its end, so that edge couples under 10 uA
-into OUT. The `turnoff` bench closes the switch for 1.4 us with VNEG already
-charged, at VIN 0.1, 4.5 or 9 V through 10 ohm into 1 kohm, drops CTRL and
-reads the last time the switch current is above 10 uA, over 1.7 us after
-CTRL, and the VSG left 0.5 us after CTRL. The sign-off holds the turn-off at
-1 us with 20 mismatch samples at ff_hot, 4.2 V and VIN 9 V (row
-`turn_off_mismatch`, 0.252 to 0.257 us in `signoff sim
-signoff/wurgate.toml turnoff --samples 20`).
+in the drain. The kick takes the coupling capacitor's lower plate K from VCC
+into VNEG, which the pump still holds, through a mirror whose feed a latch
+cuts once three PMOS diodes from VCC conduct (at 4.2 V); a GND-gated NMOS
+holds K at about -1.1 V, 0.6 V above VNEG (at 2.0 V). At 1.7 times the fire
+delay (0.36 us at ff_hot, 0.58 us at ss_cold and 2.0 V) K is lifted through
+22 kohm for 70 to 105 ns and kicked again, so a generator edge that took S
+down during the first kick, leaving P on its drain junctions above S, cannot
+leave the pull-up off. The pull-up pulse lasts until 0.8 to 1.3 us after
+CTRL, and K rises through 100 kohm at its end, so that edge couples under
+10 uA into OUT.
+
+The `turnoff` bench closes the switch for 1.4 us with VNEG already charged,
+at VIN 0.1, 4.5 or 9 V through 10 ohm into 1 kohm, drops CTRL and reads the
+last time the switch current is above 10 uA, over 1.7 us after CTRL, and the
+VSG left 0.5 us after CTRL. The sign-off holds the turn-off at 1 us with 20
+mismatch samples at ff_hot, 4.2 V and VIN 9 V (row `turn_off_mismatch`,
+TOM_RANGE us in `signoff sim signoff/wurgate.toml turnoff --samples 20`).
 
 The table below gives the range over four mismatch samples at every corner,
 both supplies and the three generator levels (`make turnoff`, configuration
 `sweeps/turnoff.toml`, extracted core). Every one of the 96 runs turns off
-within 0.24 to 0.47 us.
+within 0.26 to 0.47 us.
 
 | Corner | VCC (V) | Turn-off, VIN 0.1 V (us) | Turn-off, VIN 4.5 V (us) | Turn-off, VIN 9 V (us) | VSG 0.5 us after CTRL, largest (V) |
 |---|---|---|---|---|---|
-| tt | 2.0 | 0.335 to 0.340 | 0.367 to 0.372 | 0.379 to 0.384 | 0.01 |
-| tt | 4.2 | 0.309 to 0.311 | 0.295 to 0.297 | 0.300 to 0.303 | 0.00 |
-| ss_cold | 2.0 | 0.399 to 0.404 | 0.459 to 0.465 | 0.470 to 0.472 | 0.43 |
-| ss_cold | 4.2 | 0.361 to 0.364 | 0.349 to 0.353 | 0.354 to 0.357 | 0.00 |
-| ss_hot | 2.0 | 0.403 to 0.411 | 0.442 to 0.450 | 0.454 to 0.461 | 0.13 |
-| ss_hot | 4.2 | 0.384 to 0.387 | 0.366 to 0.370 | 0.362 to 0.365 | 0.00 |
-| ff_hot | 2.0 | 0.287 to 0.292 | 0.305 to 0.309 | 0.316 to 0.320 | 0.00 |
-| ff_hot | 4.2 | 0.259 to 0.261 | 0.238 to 0.240 | 0.253 to 0.255 | 0.00 |
+| tt | 2.0 | 0.375 to 0.383 | 0.372 to 0.378 | 0.370 to 0.380 | 0.02 |
+| tt | 4.2 | 0.332 to 0.335 | 0.318 to 0.321 | 0.321 to 0.324 | 0.00 |
+| ss_cold | 2.0 | 0.453 to 0.462 | 0.460 to 0.468 | 0.465 to 0.470 | 0.09 |
+| ss_cold | 4.2 | 0.392 to 0.396 | 0.375 to 0.379 | 0.374 to 0.379 | 0.00 |
+| ss_hot | 2.0 | 0.457 to 0.465 | 0.460 to 0.467 | 0.463 to 0.467 | 0.09 |
+| ss_hot | 4.2 | 0.411 to 0.415 | 0.395 to 0.398 | 0.399 to 0.402 | 0.01 |
+| ff_hot | 2.0 | 0.315 to 0.321 | 0.310 to 0.312 | 0.315 to 0.321 | 0.01 |
+| ff_hot | 4.2 | 0.280 to 0.282 | 0.263 to 0.266 | 0.264 to 0.273 | 0.00 |
 
-At ss_cold and 2.0 V the pull-up is weakest, and VSG is still 0.37 to
-0.43 V 0.5 us after CTRL at VIN 4.5 and 9 V, below the threshold of the
-switch, so the current is already under 10 uA.
+A stimulus phase normally ends with the generator returning to its baseline
+at about the time CTRL falls. The `release` bench closes the switch at VIN
+9 V for 1.4 us with VNEG already charged, drops CTRL, and lets the generator
+fall from 9 V through 10 ohm, starting at a set time against CTRL's fall
+(negative is before it), and reads the last time the electrode current is
+above 10 uA over 1.7 us after CTRL, from the samples, so a switch still
+conducting at the end of the run fails. The sign-off holds the fall to
+0.1 V in 100 ns starting 0.8, 0.4 and 0 us before and 0.2 and 0.3 us after
+CTRL, the fall to 4.5 V in 100 ns starting 0.2 us after it, and a fall to
+0.1 V in 3 us from CTRL, at every corner and both supplies (rows
+`turn_off_return`, `turn_off_return_half` and `turn_off_return_slow`): every
+run turns off within RETURN_ALL us.
+
+The table below steps the start of the 100 ns fall to 0.1 V every 50 to
+200 ns from 0.8 us before to 0.5 us after CTRL (15 starts a corner and
+supply, `make release`, configuration `sweeps/release.toml`, extracted core).
+A fall that starts 0.4 us or more after CTRL meets an open switch at most
+corners, and the figure is then the end of the edge itself coupling into
+the electrode through the open switch's capacitance.
+
+| Corner | VCC (V) | Turn-off over the 15 starts (us) | Slowest start, after CTRL (us) | VSG 1.7 us after CTRL, largest (V) |
+|---|---|---|---|---|
+| tt | 2.0 | 0.39 to 0.71 | 0.3 | 0.00 |
+| tt | 4.2 | 0.34 to 0.64 | 0.2 | 0.01 |
+| ss_cold | 2.0 | 0.47 to 0.86 | 0.3 to 0.4 | 0.00 |
+| ss_cold | 4.2 | 0.40 to 0.76 | 0.3 | 0.01 |
+| ss_hot | 2.0 | 0.47 to 0.84 | 0.35 | 0.01 |
+| ss_hot | 4.2 | 0.42 to 0.80 | 0.3 | 0.01 |
+| ff_hot | 2.0 | 0.32 to 0.60 | 0.5 | 0.26 |
+| ff_hot | 4.2 | 0.28 to 0.60 | 0.5 | 0.08 |
+
+The turn-off is slowest when the fall starts 0.15 to 0.4 us after CTRL,
+where it overlaps the first kick, and the second kick then opens the switch.
+Ten mismatch samples of the slowest case in the sign-off, a start 0.3 us
+after CTRL at ss_cold and ss_hot and 2.0 V, turn off in 0.825 to 0.872 us
+(row `turn_off_return_mismatch` of `make release`).
 
 ### 4.3 Clamp and device stress
 
@@ -306,34 +354,35 @@ after a 1.4 us pulse at VIN 0.1 V, so S is low, and steps IN from 0.1 to 9 V
 through 10 ohm 0.3 us after CTRL falls (inside the pull-up pulse) and 1.7 us
 after it (past the pulse). The table below gives the pull-up's largest
 gate-source voltage in each case and the largest of every 5 V device over
-both; at 4.2 V that is the pump's XN33 at its start, 4.54 to 4.55 V.
+both; at 4.2 V that is the pump's XN33 at its start, 4.53 to 4.55 V.
 
 | Corner | VCC (V) | 9 V edge in (ns) | Pull-up, 0.3 us after CTRL (V) | Pull-up, 1.7 us after CTRL (V) | Any device (V) |
 |---|---|---|---|---|---|
-| ss_cold | 2.0 | 100 | 4.47 | 4.47 | 4.47 |
-| ss_cold | 2.0 | 30 | 3.56 | 2.86 | 3.56 |
-| ss_cold | 2.0 | 10 | 3.41 | 2.98 | 3.41 |
-| ss_cold | 4.2 | 100 | 4.47 | 4.46 | 4.54 |
-| ss_cold | 4.2 | 30 | 4.85 | 2.79 | 4.85 |
-| ss_cold | 4.2 | 10 | 3.53 | 2.91 | 4.54 |
+| ss_cold | 2.0 | 100 | 4.48 | 4.46 | 4.48 |
+| ss_cold | 2.0 | 30 | 3.93 | 2.76 | 3.93 |
+| ss_cold | 2.0 | 10 | 3.56 | 2.88 | 3.56 |
+| ss_cold | 4.2 | 100 | 4.41 | 4.46 | 4.53 |
+| ss_cold | 4.2 | 30 | 4.05 | 3.57 | 4.53 |
+| ss_cold | 4.2 | 10 | 3.82 | 3.57 | 4.53 |
 | ff_hot | 2.0 | 100 | 3.44 | 3.44 | 3.44 |
-| ff_hot | 2.0 | 30 | 3.32 | 2.36 | 3.32 |
-| ff_hot | 2.0 | 10 | 3.07 | 2.57 | 3.07 |
-| ff_hot | 4.2 | 100 | 3.45 | 3.44 | 4.55 |
-| ff_hot | 4.2 | 30 | 3.77 | 2.35 | 4.55 |
-| ff_hot | 4.2 | 10 | 3.98 | 2.59 | 4.55 |
+| ff_hot | 2.0 | 30 | 3.02 | 2.32 | 3.02 |
+| ff_hot | 2.0 | 10 | 2.90 | 2.54 | 2.90 |
+| ff_hot | 4.2 | 100 | 3.44 | 3.44 | 4.55 |
+| ff_hot | 4.2 | 30 | 3.02 | 2.59 | 4.55 |
+| ff_hot | 4.2 | 10 | 2.95 | 2.59 | 4.55 |
 
-An edge of 9 V in 100 ns leaves 0.53 V to the 5 V limit, which sets the
-edge limit of section 3. A 30 ns edge during the pull-up pulse takes the
-pull-up to 4.85 V at ss_cold and 4.2 V, too close to the limit to allow.
-The `stress` bench holds the 100 ns edge 1.4 us after an open at 0.1 V on the
+An edge of 9 V in 100 ns leaves 0.52 V to the 5 V limit at ss_cold and
+2.0 V. The 30 and 10 ns edges read lower, at most 4.05 V on the pull-up
+(ss_cold, 4.2 V, inside the pull-up pulse), but they were run at these two
+corners only and outside CI, so the edge limit of section 3 stays at 9 V in
+100 ns. The `stress` bench holds the 100 ns edge 1.4 us after an open at 0.1 V on the
 `vgs` row at every corner and both supplies.
 
 ### 4.4 Supply
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Command |
 |---|---|---|---|---|---|---|---|
-| Idle VCC current | CTRL low, CLK running, ff, 85 C, 4.2 V | | | 12.2 | nA | extracted core | `signoff sim signoff/wurgate.toml idle --corner ff_hot` |
+| Idle VCC current | CTRL low, CLK running, IN at 0.1 V, OUT to GND through 1 kohm, ff, 85 C, 4.2 V | | | 16.2 | nA | extracted core | `signoff sim signoff/wurgate.toml idle --corner ff_hot` |
 | Idle VCC current, model bench | CTRL low, CLK running, VCC 2.0 V | 4.2 | 5.4 | 12.2 | nA | extracted core (model bench) | `signoff sim signoff/wurgate.toml model --corner ff_hot` |
 | Active VCC current | closed plateau, VCC 3.0 V | | 0.165 | | mA | extracted core | `signoff sim signoff/wurgate.toml pulse --corner tt` |
 | Active VCC current | closed plateau, VCC 2.0 V and 4.2 V | 0.092 | | 0.340 | mA | extracted core | `signoff sim signoff/wurgate.toml pulse --corner tt` |
@@ -585,11 +634,11 @@ into VNEG.
 | Delivered charge a phase | 297.7 | 2464.2 | nC |
 | Diverted from the stimulus a phase | 2.34 | 11.90 | nC |
 | Injected at the close and the open | -1.7 | -1.7 | pC |
-| Battery current, idle | 0.011 | 0.005 | uA |
-| Battery current, pump | 3.75 | 0.070 | uA |
-| Battery current, gate drive | 0.076 | 0.0003 | uA |
-| Battery current, diverted | 0.40 | 0.007 | uA |
-| Battery current, total | 4.23 | 0.084 | uA |
+| Battery current, idle | 0.021 | 0.011 | uA |
+| Battery current, pump | 3.45 | 0.065 | uA |
+| Battery current, gate drive | 0.077 | 0.0003 | uA |
+| Battery current, diverted | 0.40 | 0.008 | uA |
+| Battery current, total | 3.95 | 0.084 | uA |
 
 The battery current is dominated by the pump while a switch is closed, so it
 scales with the time closed: 206 us a period for train A. In train B the
@@ -608,13 +657,12 @@ The figures are compared below, in nC and uA.
 | Figure | Model | Transistors | Difference |
 |---|---|---|---|
 | Generator charge | 297.0 nC | 296.7 nC | +0.1 % |
-| Delivered charge | 294.7 nC | 294.1 nC | +0.2 % |
-| Battery charge, CTRL rising to 3 us after it falls | 16.2 nC | 17.8 nC | -8.5 % |
-| Battery current on the plateau | 155 uA | 162 uA | -4.3 % |
+| Delivered charge | 294.7 nC | 294.3 nC | +0.1 % |
+| Battery charge, CTRL rising to 3 us after it falls | 15.1 nC | 18.6 nC | -18.8 % |
+| Battery current on the plateau | 144 uA | 168 uA | -14.5 % |
 
-The transistor run also gives 2.6 nC diverted from the generator, of which
-0.13 nC is drawn from the electrode before the phase, while G slews and IN
-has only the generator's 1 Mohm to ground, and a turn-off of 0.37 us.
+The transistor run also gives 2.43 nC diverted from the generator (its
+charge less the delivered charge) and a turn-off of 0.36 us.
 
 The model's battery charge leaves out the shifters, the window and the tie's
 bias, which none of its block decks holds, and so reads low.
@@ -639,7 +687,11 @@ open switch of the other arm blocks the difference in either direction.
 
 The timing rules follow from the rows of section 4. Each switch's CTRL must
 rise at least 2 us (the wake-up limit) before its phase current starts, and
-fall at the end of the phase. The two CTRL inputs must never be high
+fall at the end of the phase. The generator may return to its baseline
+before, with or after CTRL's fall: with a return from 9 V to 0.1 V in
+100 ns starting anywhere from 0.8 us before to 0.5 us after it, to 4.5 V in
+100 ns starting 0.2 us after it, or to 0.1 V in 3 us from it, the switch carries under 10 uA within 0.86 us of CTRL at every corner
+and both supplies (section 4.2.3). The two CTRL inputs must never be high
 together, and the second phase's CTRL may rise only 1 us (the turn-off limit)
 after the first phase's falls, so the interphase gap is at least 1 us. The
 generator's compliance must allow for the switch's drop, at most 0.03 V at

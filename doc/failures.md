@@ -508,3 +508,59 @@ still near GND. When RUN falls during a transfer, the flying capacitor is left
 floating and both plates are kicked down by up to 0.47 V. Both are described
 in "Pump n+ forward bias: where the pump's junctions conduct", sections 2
 and 3.
+
+## 29. Turn-off lost when the generator returns as CTRL falls
+
+With the generator falling from 9 V to 0.1 V in 100 ns near CTRL's fall, the
+switch stayed closed. At tt and 3.0 V with the edge at CTRL's fall it carried
+more than 10 uA until 90.8 us after CTRL in a 100 us run, and at ss_cold and
+2.0 V it failed with the edge anywhere from 0.8 us before to 0.3 us after
+CTRL. On the `release` bench (`signoff sim signoff/wurgate.toml release
+--corner tt --at vdd=3.0 --at edge=0`, before the fix) the switch conducted
+through the whole 1.7 us after CTRL, with VSG still 3.0 V at its end, and
+the same with the return to 4.5 V and with a 3 us edge. The `turnoff`
+bench holds the generator through the turn-off and `pulse` steps it 1.0 us
+before CTRL, so neither saw it.
+
+The falling S carries G through the 29 pF compensation capacitor and the
+switch's gate to about -3.1 V. The pull-up's gate P follows S down only
+through the drain junctions of XMD3 and XML and relaxes through 1 Mohm, so it
+is left 0.4 to 0.8 V above S, and the lock cannot tie P to S at low S, where
+its gate sits near GND. K was also dragged down through the coupling
+capacitor once XMP11, gated by ONB, let go as ON fell. The kick, held near
+2.5 V by a GND pull-down against two PMOS diodes, then took P only 0.8 V
+(tt, 3.0 V) to 1.4 V (ss_cold, 2.0 V) below S, and after the pulse only the
+1.5 Mohm hold lifts G, in tens of microseconds.
+
+| Change tried | Result |
+|---|---|
+| XMP11 gated by DB, so K stays stiff until the fire | tt, 3.0 V opens; at 2.0 V a kick no larger than VCC still leaves the pull-up short |
+| K pulled into VNEG by a mirror, with no cut and no clamp | an S edge during the kick dragged K 0.32 V below VNEG and forward biased the mirror's drain |
+| the same mirror fighting the VCC diodes at 4.2 V | drew 50 to 65 pC from VNEG after the pump had stopped, and the pump's XNEGB was forward biased 0.44 to 0.56 V at the next close |
+| the mirror regulated from a copy of the diodes' current, no latch | hunted, and still drew about 12 pC |
+| a pull from GND during the kick (a differentiator on K) | spikes into OUT at the second kick at 4.2 V, and a slower turn-off at 2.0 V |
+| the mirror's gate without its 1 Mohm to VNEG | leakage of the switches above kept the mirror sinking from K while ON was high, and the pump's forward bias rose |
+| the second kick at 1.55 times the fire delay | at ff_hot and 2.0 V its gap overlapped an edge 0.3 us after CTRL, which then failed |
+
+The kick now takes K below GND into VNEG, which the pump still holds at the
+fire, through a VNEG-domain mirror fed from VCC. Three PMOS diodes from VCC
+set its bottom at 4.2 V, and a latch cuts the mirror's feed once they
+conduct; a GND-gated NMOS holds K at about -1.1 V, at least 0.6 V above VNEG,
+and sets the kick at 2.0 V. XMP11 is gated by DB, so K is stiff from ON
+rising until the fire. A second kick, 1.7 times the fire delay after ON falls
+(0.58 us at ss_cold, 0.36 us at ff_hot), lifts K through 22 kohm for a gap of
+70 to 105 ns and drops it again, so P returns to its junctions wherever S
+went during the first kick and is taken below S from there. The rows
+`turn_off_return`, `turn_off_return_half` and `turn_off_return_slow` hold the
+case at every corner and both supplies. The new logic and the mirror's off
+devices add about 2 nA of leakage to the idle current at ff_hot and 4.2 V
+(16.2 nA against 14.0 nA, `signoff sim signoff/wurgate.toml idle --corner
+ff_hot`), and the tie's mirror device XMKS now carries the largest VGD and
+VDS of the macro, 9.27 and 9.32 V, when a fast IN edge lifts K above VCC.
+
+The hold-up bench's turn-off with the clock stopped ran at a 10 ns step, and
+at ff_hot and 4.2 V a ring of the integration on the pulse gate's output set
+the new latch as the kick began, so the kick stopped at 1.5 V and the switch
+stayed closed in the run. At 5, 2 and 1 ns the same case turns off in
+0.29 us with K down to 1.0 V, so that run is now at a 1 ns step (`make
+holdup`).
