@@ -33,7 +33,7 @@ The clamp loop, the driver and the level shifter are drawn in Magic from the
 kit's generated devices, DRC and LVS clean, and every figure of the macro is
 simulated with those three blocks extracted from their layout. A Python model
 of the macro takes its parameters from block simulations at each corner and
-agrees with the transistors within 5.12 % on on-resistance over VIN at 2.0 V.
+agrees with the transistors within 4.99 % on on-resistance over VIN at 2.0 V.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the block
 diagram, the pins, the electrical characteristics over corners, the main
@@ -105,47 +105,53 @@ makes that row's figure alone.
 | Pulse error into 1 kohm, 0.1 and 9 V | 2 % | 0.88 % | ss_hot, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
 | On-resistance at 30 mA, VCC 2.0 V | 10 ohm | 8.66 ohm | ss_hot | met | extracted core | `signoff sim signoff/wurgate.toml ron --corner ss_hot` |
 | VGS, every 5 V device | 5.0 V | 4.78 V | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
-| VGD, every 5 V device | 10.5 V | 8.90 V | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
-| VDS, every 5 V device | 10.5 V | 9.23 V | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| VGD, every 5 V device | 10.5 V | 9.27 V | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| VDS, every 5 V device | 10.5 V | 9.32 V | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
 | VGS, VGD, VDS with mismatch (20 samples each) | 5.0, 10.5, 10.5 V | 4.78, 8.89, 9.26 V | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_cold --samples 20` |
 | Wake-up at VIN 0.1 V | 2 us | 0.90 us | ss_hot, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
-| Turn-off to 10 uA | 1 us | 0.48 us | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_cold` |
+| Turn-off to 10 uA | 1 us | 0.46 us | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_cold` |
 | Open-switch leakage, 9 V across | 2 uA | 2.66 uA | ff_hot | missed, out of reach | extracted core | `signoff sim signoff/wurgate.toml leak --corner ff_hot` |
-| Idle VCC current | 100 nA | 14.0 nA | ff_hot | met | extracted core | `signoff sim signoff/wurgate.toml idle --corner ff_hot` |
+| Idle VCC current, IN at 0.1 V, OUT to GND through 1 kohm | 100 nA | 16.2 nA | ff_hot, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml idle --corner ff_hot` |
 | Active VCC current, 3.0 V | 0.6 mA | 0.17 mA | tt | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner tt` |
 | Clamp settling after power-up, VIN 9 V | 2 us | 1.34 us | ss_hot, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_hot` |
 | Clamp loop phase margin | 45 deg | 64.9 deg | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml loop --corner ss_cold` |
-| Model against transistors, on-resistance over VIN | 10 % | 4.86 % | ff_hot, 2.0 V | met | model against extracted core | `signoff sim signoff/wurgate.toml model --corner ff_hot` |
+| Model against transistors, on-resistance over VIN | 10 % | 4.99 % | ff_hot, 2.0 V | met | model against extracted core | `signoff sim signoff/wurgate.toml model --corner ff_hot` |
 | On-resistance, tt, 2.0 V (stretch) | 5 ohm | 7.08 ohm | tt | missed | extracted core | `signoff sim signoff/wurgate.toml ron --corner tt` |
 | Wake-up (stretch) | 0.5 us | 0.90 us | ss_hot, 2.0 V | missed | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
 
 The project adds the rows below for the wells, the junctions, the two cases
 of the second plan review, the stimulus current diverted while closed, the
-turn-off over mismatch at its worst corner and the clamp budget of the plan,
+turn-off over mismatch at its worst corner, the turn-off with the generator
+returning to its baseline around CTRL's fall and the clamp budget of the plan,
 held on the model's clamp voltage. They come from
 the same run.
 
 | Row | Limit | Worst | Where | Status | Source | Command |
 |---|---|---|---|---|---|---|
-| Lowest n-well voltage, `stress` | -0.3 V | 0 V | every corner | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
-| Lowest n-well voltage at closes from VIN 0.1 V, from rest and after 0.3 and 0.8 us pulses, 10 ohm and 1 Mohm generators, and at power-up with CTRL high | -0.3 V | -0.074 V | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml close --corner ss_cold` |
-| n+ forward bias in the tie, at the same closes and opens | 0.3 V | 0.24 V | tt, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml close --corner tt --at vdd=4.2` |
+| Lowest n-well voltage, `stress` | -0.3 V | -0.020 V | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| Lowest n-well voltage at closes from VIN 0.1 V, from rest and after 0.3 and 0.8 us pulses, 10 ohm and 1 Mohm generators, and at power-up with CTRL high | -0.3 V | -0.072 V | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml close --corner ss_cold` |
+| n+ forward bias in the tie, at the same closes and opens | 0.3 V | 0.24 V | ff_hot, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml close --corner ff_hot --at vdd=4.2` |
 | n+ forward bias to its p-well, outside the pump | 0.3 V | 0.85 V | ss_cold, 2.0 V | missed, out of reach | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
 | n+ forward bias in the pump, closes after 1 and 0.3 us, 100 and 200 ns CTRL pulses | 0.3 V | 0.35 V | ss_hot, 2.0 V | missed, out of reach | extracted core | `signoff sim signoff/wurgate.toml pump --corner ss_hot` |
-| Reverse bias of any junction | 10.5 V | 9.23 V | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| Reverse bias of any junction | 10.5 V | 9.32 V | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
 | Switch error against VIN + 0.5 V through a 100 ns 0.1 to 9 V step, closed | 2 % | 0.93 % | ss_hot, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
 | VGS at start-up and closed VIN 0.5 to 2 V | 5.0 V | 4.78 V | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_cold` |
 | Stimulus current leaving the IN to OUT path while closed | 50 uA | 41.3 uA | ff_hot, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ff_hot` |
-| Turn-off to 10 uA after a close at VIN 9 V, 20 mismatch samples | 1 us | 0.257 us | ff_hot, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml turnoff --samples 20` |
+| Turn-off to 10 uA after a close at VIN 9 V, 20 mismatch samples | 1 us | 0.275 us | ff_hot, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml turnoff --samples 20` |
+| Turn-off to 10 uA, generator falling 9 to 0.1 V in 100 ns, starting 0.8, 0.4 and 0 us before and 0.2 and 0.3 us after CTRL falls | 1 us | 0.86 us | ss_cold, 2.0 V, 0.3 us after | met | extracted core | `signoff sim signoff/wurgate.toml release --corner ss_cold --at vdd=2.0 --at edge=0.3u` |
+| Turn-off to 10 uA, generator falling 9 to 4.5 V in 100 ns, 0.2 us after CTRL falls | 1 us | 0.70 us | tt, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml release --corner tt --at vdd=2.0 --at edge=0.2u --at vlow=4.5` |
+| Turn-off to 10 uA, generator falling 9 to 0.1 V in 3 us from CTRL's fall | 1 us | 0.80 us | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml release --corner ss_cold --at vdd=2.0 --at fall=3u --at tstop=5u` |
 | Clamp voltage at VCC 2.0 V, at least | 2.5 V | 2.61 V | ff_hot | met | model | `signoff sim signoff/wurgate.toml model_clamp --corner ff_hot` |
 | Clamp voltage at VCC 4.2 V, at most | 4.4 V | 3.87 V | ss_cold | met | model | `signoff sim signoff/wurgate.toml model_clamp --corner ss_cold` |
 
 The drawn core is also judged block by block in `signoff/wurgate_core.toml`,
-each block alone on its own bench and extracted netlist, and passes
-(`SIGNOFF PASS`; its rows are in section 9 of the datasheet).
+each block alone on its own bench and extracted netlist. DRC, LVS,
+extraction and the rows of the three drawn blocks pass; the configuration
+ends in `SIGNOFF OPEN` on the rows of the switch and the pump, which are not
+drawn yet (section 4; its rows are in section 9 of the datasheet).
 
 The two figures that set the switch size, on-resistance at ss_hot and
-leakage at ff_hot, are 8.65 ohm and 2.66 uA with W 4.4 mm and L 0.6 um per
+leakage at ff_hot, are 8.66 ohm and 2.66 uA with W 4.4 mm and L 0.6 um per
 device. The leakage is gate-induced drain leakage (GIDL) of the blocking
 device. `make budget` reads it from that device's operating point at ff,
 85 C and 8.6 V from drain to gate: 2.48 uA of GIDL, 3 nA of impact
@@ -159,10 +165,10 @@ floor: 7.7 ohm of channel, 0.55 ohm of drain extension,
 0.8 ohm of wiring and 1.0 ohm from 27 C to 85 C. The macro reads less,
 because VSG there is about 2.1 V.
 
-The clamp settles at 3.2 to 3.3 V at tt, 3.7 to 3.9 V at ss_cold and 2.6 to
-2.8 V at ff_hot with VIN at 9 V (`signoff sim signoff/wurgate.toml clamp
---corner CORNER`, figure `vclamp`), and the model gives the same within
-0.4 %. The worst gate-source voltage of the macro, 4.78 V, is on the pump's
+The clamp reads 3.29 to 3.40 V at tt, 3.83 to 3.91 V at ss_cold and 2.65 to
+2.79 V at ff_hot with VIN at 9 V (`signoff sim signoff/wurgate.toml clamp
+--corner CORNER`, figure `vclamp`), and the model 1.1 to 3.9 % less. The
+worst gate-source voltage of the macro, 4.78 V, is on the pump's
 bottom-plate switch on its first transfers at 4.2 V, not on the switch. The
 datasheet gives every figure over the corners, the charge diverted in the
 slew window and the charge injected at a close and an open.
@@ -184,59 +190,54 @@ the core and runs `signoff run` on both configurations in `signoff/`, the
 drawn core's beside the macro's, and prints its time.
 
 The table below gives the time of each run of the macro's benches in one
-clean-clone `CI=true bash .ci/run` at commit 2f5cd11, with nothing else
-running on the machine, in seconds. The sign-off runs eight at once, and each
-ngspice run is one thread, so the time of a run is close to its CPU time
-under that load. The corner columns give the longest run at that corner over
-both supplies.
+clean-clone `CI=true bash .ci/run` at commit 9c7c0a7, with nothing else
+running on the machine, in seconds, read from each run folder's file times.
+The sign-off runs eight at once, and each ngspice run is one thread. The
+corner columns give the longest run at that corner over both supplies.
 
 | Bench | Runs | tt | ss_cold | ss_hot | ff_hot | Mismatch samples | Total |
 |---|---|---|---|---|---|---|---|
-| `clamp` | 48 | 79 | 78 | 67 | 72 | tt 20 x 88 at most, ss_cold 20 x 88 at most | 3678 |
-| `pulse` (1 ns step, trtol 15) | 10 | 307 | 287 | 302 | 282 | | 2641 |
-| `stress` | 8 | 216 | 216 | 223 | 203 | | 1601 |
-| `close` (with the power-up) | 8 | 176 | 189 | 209 | 178 | | 1431 |
-| `pump` | 8 | 134 | 119 | 128 | 107 | | 931 |
-| `turnoff` | 20 | | | | | ff_hot 20 x 49 at most | 833 |
-| `model` | 4 | 155 | 159 | 162 | 166 | | 642 |
-| `ron` | 4 | 96 | 93 | 89 | 113 | | 390 |
-| `model_clamp`, `loop`, `leak`, `idle` | 14 | | | | | | 58 |
+| `clamp` | 48 | 26 | 34 | 30 | 28 | tt 20 x 39 at most, ss_cold 20 x 35 at most | 1417 |
+| `release` | 56 | 24 | 26 | 22 | 20 | | 1067 |
+| `pulse` (1 ns step, trtol 15) | 10 | 118 | 116 | 126 | 115 | | 1061 |
+| `stress` | 8 | 89 | 102 | 92 | 83 | | 700 |
+| `close` (with the power-up) | 8 | 63 | 70 | 78 | 63 | | 532 |
+| `pump` | 8 | 44 | 48 | 46 | 44 | | 354 |
+| `turnoff` | 20 | | | | | ff_hot 20 x 19 at most | 348 |
+| `model` | 4 | 67 | 66 | 64 | 68 | | 265 |
+| `ron` | 4 | 36 | 37 | 38 | 51 | | 163 |
+| `model_clamp`, `loop`, `leak`, `idle` | 14 | | | | | | 27 |
 
-That run took 1596 s, and its processes used 12,246 s of CPU (201 min 45 s
-user, 2 min 21 s system), against 1303 s and 9,817 s for commit 4197f11 run
-the same way on the same machine. The macro's rows took 1551 s, its two
-planted faults 16 s, and the drawn core's configuration, which ran beside
-the macro's, 226 s. The macro's rows gained the `turnoff` bench (833 s), the
-`pump` bench (931 s) and the power-up transient of `close` (about 30 % of
-that bench), and every bench that opens the switch runs the pump 0.2 to
-0.35 us longer after each open. `pulse` now runs at trtol 15, which on a
-segment of its own at tt and 4.2 V took 51 s against 61 s at the default
-(both at once on the same machine) and reads the VCC current closer to a
-0.25 ns reference. `clamp` reads its clamp voltage 0.6 us sooner and ends
-0.6 us sooner, with its start-up and low-VIN figures unchanged. `pulse` runs
-twice at tt and 3.0 V, once for the typical function row and once for the
-active-current row.
+That run took 772 s on 8 cores, inside the 15-minute aim. The macro's rows took 752 s, its two planted
+faults 7 s, and the drawn core's configuration, which ran beside the
+macro's, 70 s for its benches and 32 s for DRC, LVS and extraction. The runs
+above add up to 5,934 s. Its CPU time was not measured. The `release` bench is
+56 runs of about 20 s. The longest run, 126 s of
+`pulse`, is under a third of the 30 minutes that a bench may take, and the
+longest `stress` run, 102 s, under a third of its 10. The clean-clone run of
+commit 2f5cd11, recorded here before, took 1596 s with its `pulse` runs at
+282 to 307 s; the two were not run side by side on one machine, so how much
+of the difference is the machine's is not known. `pulse` runs twice at tt and
+3.0 V, once for the typical function row and once for the active-current
+row.
 
 With six mismatch samples at the worst corners, outside CI, the stress
 figures hold (`signoff sim signoff/wurgate.toml stress --corner ss_cold --at vdd=4.2
---samples 6`: largest gate-source voltage 4.780
-to 4.784 V), and so do the wake-up and the turn-off (`signoff sim
-signoff/wurgate.toml pulse --corner ss_hot --at vdd=2.0 --samples 6`: 0.892
-to 0.908 us and 0.441 to 0.448 us). `close` at ss_cold and 2.0 V with six
-samples gives `nwell_min` of -0.071 to -0.076 V and the tie's forward bias
-0.197 to 0.222 V.
+--samples 6`: largest gate-source voltage 4.776 to 4.784 V, gate-drain
+9.268 to 9.272 V, drain-source 9.320 to 9.323 V), and so do the wake-up and
+the turn-off (`signoff sim signoff/wurgate.toml pulse --corner
+ss_cold,ss_hot --at vdd=2.0 --samples 6`: wake-up 0.701 to 0.710 us at
+ss_cold and 0.892 to 0.907 us at ss_hot, turn-off 0.453 to 0.466 us and
+0.454 to 0.466 us). `close` at ss_cold and 2.0 V with six samples gives
+`nwell_min` of -0.071 to -0.074 V and the tie's forward bias 0.089 to
+0.097 V. `make release` runs the slowest case of the returning generator
+over ten samples at ss_cold and ss_hot, 2.0 V: 0.825 to 0.872 us.
 
-On this machine CI does not meet its 15-minute aim, by about 700 s, and the
-longest `stress` run (223 s) is above a third of its 10-minute time-out. Its
-eight cores give about 4.3 times the throughput of one (a fixed Python loop
-takes 5.7 s alone and 8.4 to 11.9 s each with eight at once). The review of
-the fourth release timed commit 0e1c66b at 844 s on an idle 8-core machine,
-where it took 1710 s here; at that ratio this commit would take about 790 s
-there, which was not measured. What holds the time is the pump: each clock
-edge takes about 100 time points through its gate chain, and every bench
-runs it while the switch is closed. `stress` and `clamp` need Gear's method
-at the default truncation error there, because a looser one reads the
-start-up gate spike on the pump's bottom-plate switch 8 to 35 mV low.
+What holds the time is the pump: each clock edge takes about 100 time points
+through its gate chain, and every bench runs it while the switch is closed.
+`stress` and `clamp` need Gear's method at the default truncation error
+there, because a looser one reads the start-up gate spike on the pump's
+bottom-plate switch 8 to 35 mV low.
 
 `signoff run signoff/wurgate.toml` ends in `SIGNOFF OPEN` when every run
 gives its figures, with the three rows of section 2 that are out of reach, and

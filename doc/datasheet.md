@@ -4,9 +4,9 @@ wurgate is a self-protected stimulation switch macro for an implantable
 neurostimulator on SKY130. It connects a pulse generator (IN) to an electrode
 (OUT) at 0.1 to 9 V and up to 30 mA with at most 8.7 ohm, runs from a 2.0 to
 4.2 V battery (VCC) over -20 to 85 C, draws about 16 nA while idle at 85 C
-with both terminals near GND and is fully on within 0.9 us of CTRL. Its gate-source voltage is held under the
-5 V oxide rating at any stimulus level by a self-biased clamp loop, with no
-trim.
+with both terminals near GND and is fully on within 0.9 us of CTRL. Its
+gate-source voltage is held under the 5 V oxide rating at any stimulus level
+by a self-biased clamp loop, with no trim.
 
 Every figure below names its source: "extracted core" is the transistor-level
 macro with the clamp, the driver and both level shifters extracted from their
@@ -32,13 +32,13 @@ starts once the pump has taken VNEG a threshold below GND and the ON shifter
 has switched, so it also serves a power-up with CTRL already high. A hold
 mirror of 8 to 20 uA then keeps G down, and the stack absorbs that small
 current where the clamp holds, so little of the stimulus leaves the IN to OUT
-path. When CTRL falls, the shifters release the pull-down, and once the tie's lock has
-let go a one-shot fires a capacitively coupled pull-up that lifts G to S, and a 1.5 Mohm resistor then
-holds VGS at 0 with no static current. The kick takes the coupling
-capacitor's lower plate into VNEG, which the pump still holds, and is
-repeated once after a short gap, so the turn-off holds when the generator
-returns to its baseline as CTRL falls (section 4.2.3). The pump runs only while CTRL and EN
-are high, from the 10 MHz CLK.
+path. When CTRL falls, the shifters release the pull-down, and once the tie's
+lock has let go a one-shot fires a capacitively coupled pull-up that lifts G
+to S, and a 1.5 Mohm resistor then holds VGS at 0 with no static current. The
+kick takes the coupling capacitor's lower plate into VNEG, which the pump
+still holds, and is repeated once after a short gap, so the turn-off holds
+when the generator returns to its baseline as CTRL falls (section 4.2.3). The
+pump runs only while CTRL and EN are high, from the 10 MHz CLK.
 
 Until G is a threshold below S, the gate and the 29 pF compensation capacitor
 draw their charge from S, and at low VIN only the switch's drain junctions
@@ -133,18 +133,18 @@ generator at 10 ohm, or with 30 mA forced through the switch.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Command |
 |---|---|---|---|---|---|---|---|
-| On-resistance | 30 mA either way, VIN 0.1 to 9 V, VCC 2.0 V | 6.71 | 7.08 | 8.65 | ohm | extracted core | `signoff sim signoff/wurgate.toml ron --corner ss_hot` |
+| On-resistance | 30 mA either way, VIN 0.1 to 9 V, VCC 2.0 V | 6.71 | 7.08 | 8.66 | ohm | extracted core | `signoff sim signoff/wurgate.toml ron --corner ss_hot` |
 | On-resistance, model | 30 mA, VIN 0.1 to 9 V, VCC 2.0 V | 6.47 | 6.88 | 8.31 | ohm | model | `signoff sim signoff/wurgate.toml model --corner ss_hot` |
-| On-resistance on a pulse | 1 kohm at VIN 0.1 V, end of the pulse | 3.95 | 4.94 | 8.93 | ohm | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
+| On-resistance on a pulse | 1 kohm at VIN 0.1 V, end of the pulse | 3.95 | 4.94 | 8.94 | ohm | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
 | Pulse error | (VIN - VOUT)/VIN into 1 kohm, VIN 0.1 and 9 V | 0.39 | 0.48 | 0.88 | % | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
-| Switch error during a step | 0.1 to 9 V in 100 ns while closed, against VIN + 0.5 V | 0.39 | 0.50 | 0.92 | % | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
+| Switch error during a step | 0.1 to 9 V in 100 ns while closed, against VIN + 0.5 V | 0.39 | 0.50 | 0.93 | % | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
 | Open-switch leakage | 9 V across either way, ff, 85 C, VCC 4.2 V | | | 2.66 | uA | extracted core | `signoff sim signoff/wurgate.toml leak --corner ff_hot` |
 | Open-switch leakage | 9 V across, -20 to 85 C, tt 3.0 V, ss 2.0 V, ff 4.2 V | 1.97 | 2.25 | 2.66 | uA | extracted core | `make leak-temp` |
-| Stimulus current diverted | IN current less OUT current, closed, VIN 0.1, 1.0 and 9 V | 17.0 | 28.9 | 41.4 | uA | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ff_hot` |
-| Charge diverted in the slew window | VIN 0.1 V, from CTRL to 2.2 us after it | 0.087 | 0.14 | 0.35 | nC | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
+| Stimulus current diverted | IN current less OUT current, closed, VIN 0.1, 1.0 and 9 V | 17.0 | 28.9 | 41.3 | uA | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ff_hot` |
+| Charge diverted in the slew window | VIN 0.1 V, from CTRL to 2.2 us after it | 0.062 | 0.10 | 0.28 | nC | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
 | Charge into OUT at a close | IN = OUT = 0.1 V, VCC 2.0 V | -13.1 | -12.4 | -11.8 | pC | model | `signoff sim signoff/wurgate.toml model --corner ff_hot` |
 | Charge into OUT at an open | IN = OUT = 0.1 V, VCC 2.0 V | 9.8 | 10.8 | 11.9 | pC | model | `signoff sim signoff/wurgate.toml model --corner ff_hot` |
-| Charge into OUT at a close after a 9 V pulse | VIN 0.1 V, S still at 9 V, VCC 2.0 V | 34.5 | 35.8 | 41.1 | pC | model | `signoff sim signoff/wurgate.toml model --corner ss_hot` |
+| Charge into OUT at a close after a 9 V pulse | VIN 0.1 V, S still at 9 V, VCC 2.0 V | 34.5 | 35.6 | 40.9 | pC | model | `signoff sim signoff/wurgate.toml model --corner ss_hot` |
 | Noise density | closed, VIN 1.0 V, into 1 kohm, VCC 2.0 V | 0.25 | 0.28 | 0.35 | nV/rtHz | model (4kTR) | `signoff sim signoff/wurgate.toml model --corner ss_hot` |
 
 The three charge rows come from the model's charge deck, which drives the
@@ -162,10 +162,11 @@ The timing figures are read on the pulses of the `pulse` bench (electrode
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Command |
 |---|---|---|---|---|---|---|---|
 | Wake-up | CTRL rising to on-resistance within twice its final value, VIN 0.1 V | 0.51 | 0.54 | 0.90 | us | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
-| Wake-up, model | the same, VCC 2.0 V | 0.59 | 0.65 | 0.80 | us | model | `signoff sim signoff/wurgate.toml model --corner ss_hot` |
-| Turn-off | CTRL falling to switch current under 10 uA | 0.26 | 0.34 | 0.48 | us | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_cold` |
-| Turn-off after a close at VIN 9 V, mismatch | 20 samples, ff_hot, 4.2 V, last time above 10 uA | 0.251 | | 0.257 | us | extracted core | `signoff sim signoff/wurgate.toml turnoff --samples 20` |
-| Clamp settling | VCC ramp with VIN at 9 V, then CTRL, to 5 % of the clamp voltage | 0.50 | | 1.30 | us | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_hot` |
+| Wake-up, model | the same, VCC 2.0 V | 0.59 | 0.65 | 0.86 | us | model | `signoff sim signoff/wurgate.toml model --corner ss_hot` |
+| Turn-off | CTRL falling to switch current under 10 uA | 0.28 | 0.36 | 0.46 | us | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_cold` |
+| Turn-off after a close at VIN 9 V, mismatch | 20 samples, ff_hot, 4.2 V, last time above 10 uA | 0.264 | | 0.275 | us | extracted core | `signoff sim signoff/wurgate.toml turnoff --samples 20` |
+| Turn-off, generator returning | VIN 9 V to 0.1 V in 100 ns starting 0.8 us before to 0.3 us after CTRL falls, to 4.5 V, or to 0.1 V in 3 us; last time above 10 uA | 0.27 | | 0.86 | us | extracted core | `signoff sim signoff/wurgate.toml release --corner ss_cold` |
+| Clamp settling | VCC ramp with VIN at 9 V, then CTRL, to 5 % of the clamp voltage | 0.51 | | 1.34 | us | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_hot` |
 | Power-up with CTRL high | VCC good to on-resistance within twice its final value, VIN 0.1 V, VCC 0 to 2.0 or 4.2 V in 10 us | 0 | 0 | 0 | us | extracted core | `signoff sim signoff/wurgate.toml close --corner ss_cold` |
 | Slew window | arming (ON high and DRV switched) to the end of the strong pull-down, VCC 2.0 V | | 1.16 | | us | model deck `window` | `signoff sim signoff/wurgate.toml model --corner tt` |
 
@@ -229,19 +230,19 @@ core). The on-resistance and VNEG before the stop are averages over the last
 | ff_hot  | 2.0 | 7.80 | -1.967 |  5.39 | -1.556 | 0.32 |
 | ff_hot  | 4.2 | 6.28 | -4.111 | 14.66 | -1.545 | 0.29 |
 
-The on-resistance passes 10 ohm once VNEG has risen to about -1.6 V at
-either supply, so the hold-up is set by the distance from -VCC to that
-level. It is shortest at ss_hot and 2.0 V, where the on-resistance starts
-closest to 10 ohm. The arm of the slew window draws 2 to 4 uA from VCC into
-VNEG while closed, which shortens the hold-up by about 7 % (4.57 us before it
-at ss_hot and 2.0 V). Turn-off still works without the clock, with VNEG risen to about -1.5 V:
-the current falls under 10 uA within 0.29 to 0.47 us of CTRL, inside the
-1 us limit and within 0.01 us of the turn-off at VIN 0.1 V with the clock
-running (section 4.2.3). VNEG goes on rising after the hold-up,
-to between -0.62 and +0.02 V by the end of the 60 us run, which leaves VSG
-at VIN 0.1 V under a threshold, so there the switch ends open. Higher
-stimulus levels were not run without the clock. The macro does not detect a
-lost clock, so CLK must run for as long as CTRL is high.
+The on-resistance passes 10 ohm once VNEG has risen to about -1.6 V at either
+supply, so the hold-up is set by the distance from -VCC to that level. It is
+shortest at ss_hot and 2.0 V, where the on-resistance starts closest to 10
+ohm. The arm of the slew window draws 2 to 4 uA from VCC into VNEG while
+closed, which shortens the hold-up by about 7 % (4.57 us before it at ss_hot
+and 2.0 V). Turn-off still works without the clock, with VNEG risen to about
+-1.5 V: the current falls under 10 uA within 0.29 to 0.47 us of CTRL, inside
+the 1 us limit and within 0.01 us of the turn-off at VIN 0.1 V with the clock
+running (section 4.2.3). VNEG goes on rising after the hold-up, to between
+-0.62 and +0.02 V by the end of the 60 us run, which leaves VSG at VIN 0.1 V
+under a threshold, so there the switch ends open. Higher stimulus levels were
+not run without the clock. The macro does not detect a lost clock, so CLK must
+run for as long as CTRL is high.
 
 #### 4.2.3 Turn-off over mismatch and with the generator returning
 
@@ -264,7 +265,7 @@ at VIN 0.1, 4.5 or 9 V through 10 ohm into 1 kohm, drops CTRL and reads the
 last time the switch current is above 10 uA, over 1.7 us after CTRL, and the
 VSG left 0.5 us after CTRL. The sign-off holds the turn-off at 1 us with 20
 mismatch samples at ff_hot, 4.2 V and VIN 9 V (row `turn_off_mismatch`,
-TOM_RANGE us in `signoff sim signoff/wurgate.toml turnoff --samples 20`).
+0.264 to 0.275 us in `signoff sim signoff/wurgate.toml turnoff --samples 20`).
 
 The table below gives the range over four mismatch samples at every corner,
 both supplies and the three generator levels (`make turnoff`, configuration
@@ -293,7 +294,7 @@ conducting at the end of the run fails. The sign-off holds the fall to
 CTRL, the fall to 4.5 V in 100 ns starting 0.2 us after it, and a fall to
 0.1 V in 3 us from CTRL, at every corner and both supplies (rows
 `turn_off_return`, `turn_off_return_half` and `turn_off_return_slow`): every
-run turns off within RETURN_ALL us.
+run turns off within 0.27 to 0.86 us.
 
 The table below steps the start of the 100 ns fall to 0.1 V every 50 to
 200 ns from 0.8 us before to 0.5 us after CTRL (15 starts a corner and
@@ -329,18 +330,18 @@ pulse) and the start-up of the `clamp` bench.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Command |
 |---|---|---|---|---|---|---|---|
-| Clamp voltage | VIN 9 V, VCC 2.0 V | 2.60 | 3.21 | 3.73 | V | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_cold` |
-| Clamp voltage | VIN 9 V, VCC 4.2 V | 2.75 | 3.35 | 3.86 | V | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_cold` |
+| Clamp voltage | VIN 9 V, VCC 2.0 V | 2.65 | 3.29 | 3.83 | V | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_cold` |
+| Clamp voltage | VIN 9 V, VCC 4.2 V | 2.79 | 3.40 | 3.91 | V | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_cold` |
 | Clamp voltage, model | VCC 2.0 V | 2.61 | 3.21 | 3.73 | V | model | `signoff sim signoff/wurgate.toml model --corner ss_cold` |
 | Clamp voltage, model | VCC 4.2 V | 2.76 | 3.35 | 3.87 | V | model | `signoff sim signoff/wurgate.toml model --corner ss_cold` |
-| Clamp voltage spread | mismatch, 20 samples, standard deviation, VCC 4.2 V, tt and ss_cold | | 3.2 | 3.2 | mV | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_cold --samples 20` |
+| Clamp voltage spread | mismatch, 20 samples, standard deviation, VCC 4.2 V, tt and ss_cold | | 3.7 | 7.9 | mV | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_cold --samples 20` |
 | VGS, any 5 V device | every state and transient | 3.44 | 4.68 (4.2 V) | 4.78 | V | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
-| VGS with mismatch | 20 samples each at tt and ss_cold, VCC 4.2 V | 4.67 | | 4.79 | V | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_cold --samples 20` |
-| VGD, any 5 V device | every state and transient | 8.88 | | 8.90 | V | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
-| VDS, any 5 V device | every state and transient | 9.06 | 9.14 (4.2 V) | 9.24 | V | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| VGS with mismatch | 20 samples each at tt and ss_cold, VCC 4.2 V | 4.67 | | 4.78 | V | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_cold --samples 20` |
+| VGD, any 5 V device | every state and transient | 8.88 | 9.21 (4.2 V) | 9.27 | V | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
+| VDS, any 5 V device | every state and transient | 9.06 | 9.24 (4.2 V) | 9.32 | V | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
 | Clamp loop phase margin | slew window, VIN 1, 5 and 9 V | 64.9 | | 95.8 | deg | extracted core | `signoff sim signoff/wurgate.toml loop --corner ss_cold` |
-| Lowest n-well voltage at a close or open | VIN 0.1 V, from rest and after 0.3 and 0.8 us pulses, 10 ohm and 1 Mohm generators, and at power-up with CTRL high | -0.074 | | -0.020 | V | extracted core | `signoff sim signoff/wurgate.toml close --corner ss_cold` |
-| n+ forward bias in the tie | the same closes and opens | 0.07 | | 0.24 | V | extracted core | `signoff sim signoff/wurgate.toml close --corner tt --at vdd=4.2` |
+| Lowest n-well voltage at a close or open | VIN 0.1 V, from rest and after 0.3 and 0.8 us pulses, 10 ohm and 1 Mohm generators, and at power-up with CTRL high | -0.072 | | -0.021 | V | extracted core | `signoff sim signoff/wurgate.toml close --corner ss_cold` |
+| n+ forward bias in the tie | the same closes and opens | 0.07 | | 0.24 | V | extracted core | `signoff sim signoff/wurgate.toml close --corner ff_hot --at vdd=4.2` |
 
 #### 4.3.1 Edges on the open switch
 
@@ -371,11 +372,11 @@ both; at 4.2 V that is the pump's XN33 at its start, 4.53 to 4.55 V.
 | ff_hot | 4.2 | 30 | 3.02 | 2.59 | 4.55 |
 | ff_hot | 4.2 | 10 | 2.95 | 2.59 | 4.55 |
 
-An edge of 9 V in 100 ns leaves 0.52 V to the 5 V limit at ss_cold and
-2.0 V. The 30 and 10 ns edges read lower, at most 4.05 V on the pull-up
-(ss_cold, 4.2 V, inside the pull-up pulse), but they were run at these two
-corners only and outside CI, so the edge limit of section 3 stays at 9 V in
-100 ns. The `stress` bench holds the 100 ns edge 1.4 us after an open at 0.1 V on the
+An edge of 9 V in 100 ns leaves 0.52 V to the 5 V limit at ss_cold and 2.0 V.
+The 30 and 10 ns edges read lower, at most 4.05 V on the pull-up (ss_cold, 4.2
+V, inside the pull-up pulse), but they were run at these two corners only and
+outside CI, so the edge limit of section 3 stays at 9 V in 100 ns. The
+`stress` bench holds the 100 ns edge 1.4 us after an open at 0.1 V on the
 `vgs` row at every corner and both supplies.
 
 ### 4.4 Supply
@@ -383,10 +384,10 @@ corners only and outside CI, so the edge limit of section 3 stays at 9 V in
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Command |
 |---|---|---|---|---|---|---|---|
 | Idle VCC current | CTRL low, CLK running, IN at 0.1 V, OUT to GND through 1 kohm, ff, 85 C, 4.2 V | | | 16.2 | nA | extracted core | `signoff sim signoff/wurgate.toml idle --corner ff_hot` |
-| Idle VCC current, model bench | CTRL low, CLK running, VCC 2.0 V | 4.2 | 5.4 | 12.2 | nA | extracted core (model bench) | `signoff sim signoff/wurgate.toml model --corner ff_hot` |
-| Active VCC current | closed plateau, VCC 3.0 V | | 0.165 | | mA | extracted core | `signoff sim signoff/wurgate.toml pulse --corner tt` |
-| Active VCC current | closed plateau, VCC 2.0 V and 4.2 V | 0.092 | | 0.340 | mA | extracted core | `signoff sim signoff/wurgate.toml pulse --corner tt` |
-| VNEG on a closed plateau, model | VCC 2.0 V | -1.979 | -1.975 | -1.968 | V | model | `signoff sim signoff/wurgate.toml model --corner ff_hot` |
+| Idle VCC current, model bench | CTRL low, CLK running, VCC 2.0 V | 9.3 | 10.9 | 19.2 | nA | extracted core (model bench) | `signoff sim signoff/wurgate.toml model --corner ff_hot` |
+| Active VCC current | closed plateau, VCC 3.0 V | | 0.172 | | mA | extracted core | `signoff sim signoff/wurgate.toml pulse --corner tt` |
+| Active VCC current | closed plateau, VCC 2.0 V and 4.2 V | 0.097 | | 0.300 | mA | extracted core | `signoff sim signoff/wurgate.toml pulse --corner tt` |
+| VNEG on a closed plateau, model | VCC 2.0 V | -1.979 | -1.975 | -1.969 | V | model | `signoff sim signoff/wurgate.toml model --corner ff_hot` |
 
 ## 5. Typical curves
 
@@ -551,18 +552,18 @@ down from 8.7 V and the others each on a fresh close). The row limit is 10 %.
 
 | Lower terminal | tt transistors | tt model | ss_cold transistors | ss_cold model | ss_hot transistors | ss_hot model | ff_hot transistors | ff_hot model |
 |---|---|---|---|---|---|---|---|---|
-| 8.73 V | 4.57 | 4.59 (+0.5 %) | 3.72 | 3.75 (+0.8 %) | 6.02 | 6.10 (+1.3 %) | 6.04 | 6.03 (-0.2 %) |
-| 6.03 V | 4.60 | 4.59 (-0.1 %) | 3.73 | 3.75 (+0.3 %) | 6.07 | 6.10 (+0.5 %) | 6.08 | 6.03 (-0.8 %) |
-| 4.03 V | 4.61 | 4.59 (-0.5 %) | 3.74 | 3.75 (+0.1 %) | 6.11 | 6.10 (-0.1 %) | 6.10 | 6.03 (-1.1 %) |
-| 3.03 V | 4.62 | 4.59 (-0.6 %) | 3.75 | 3.75 (-0.1 %) | 6.12 | 6.10 (-0.3 %) | 6.10 | 6.03 (-1.2 %) |
-| 2.03 V | 4.63 | 4.59 (-0.7 %) | 3.75 | 3.75 (-0.2 %) | 6.14 | 6.10 (-0.6 %) | 6.09 | 6.03 (-1.1 %) |
+| 8.73 V | 4.56 | 4.59 (+0.7 %) | 3.71 | 3.75 (+0.9 %) | 6.00 | 6.10 (+1.7 %) | 6.00 | 6.03 (+0.6 %) |
+| 6.03 V | 4.59 | 4.59 (0.0 %) | 3.73 | 3.75 (+0.4 %) | 6.06 | 6.10 (+0.8 %) | 6.05 | 6.03 (-0.3 %) |
+| 4.03 V | 4.61 | 4.59 (-0.4 %) | 3.74 | 3.75 (+0.1 %) | 6.09 | 6.10 (+0.1 %) | 6.07 | 6.03 (-0.7 %) |
+| 3.03 V | 4.62 | 4.59 (-0.5 %) | 3.75 | 3.75 (0.0 %) | 6.11 | 6.10 (-0.2 %) | 6.08 | 6.03 (-0.9 %) |
+| 2.03 V | 4.62 | 4.59 (-0.7 %) | 3.75 | 3.75 (-0.2 %) | 6.13 | 6.10 (-0.5 %) | 6.08 | 6.03 (-0.9 %) |
 | 1.53 V | 4.53 | 4.59 (+1.4 %) | 3.92 | 3.87 (-1.3 %) | 5.88 | 6.10 (+3.8 %) | 5.91 | 6.03 (+2.0 %) |
-| 1.03 V | 4.91 | 4.78 (-2.6 %) | 4.44 | 4.35 (-2.1 %) | 6.07 | 6.10 (+0.5 %) | 5.93 | 6.03 (+1.6 %) |
-| 0.53 V | 5.80 | 5.62 (-3.2 %) | 5.33 | 5.15 (-3.4 %) | 7.03 | 6.86 (-2.4 %) | 6.44 | 6.11 (-5.1 %) |
-| 0.13 V | 7.06 | 6.76 (-4.2 %) | 6.64 | 6.34 (-4.5 %) | 8.39 | 8.18 (-2.5 %) | 7.52 | 7.22 (-4.0 %) |
+| 1.03 V | 4.90 | 4.78 (-2.6 %) | 4.44 | 4.35 (-2.1 %) | 6.06 | 6.10 (+0.7 %) | 5.92 | 6.03 (+1.9 %) |
+| 0.53 V | 5.80 | 5.62 (-3.2 %) | 5.33 | 5.15 (-3.4 %) | 7.02 | 6.86 (-2.3 %) | 6.42 | 6.10 (-5.0 %) |
+| 0.13 V | 7.07 | 6.77 (-4.2 %) | 6.64 | 6.34 (-4.5 %) | 8.39 | 8.18 (-2.5 %) | 7.53 | 7.22 (-4.1 %) |
 
-The worst differences, `ron_error_pct`, are 4.18 % at tt, 4.51 % at ss_cold,
-3.82 % at ss_hot and 5.12 % at ff_hot, all in ohm at 30 mA. The model reads
+The worst differences, `ron_error_pct`, are 4.25 % at tt, 4.45 % at ss_cold,
+3.84 % at ss_hot and 4.99 % at ff_hot, all in ohm at 30 mA. The model reads
 low at the lowest levels, where G has not yet settled on its floor above VNEG
 when the sweep reads it, 1.85 us into the close; the model takes the settled
 floor, about 11 mV above VNEG at tt.
@@ -572,17 +573,18 @@ below. These comparisons gate nothing.
 
 | Figure | Condition | Model | Transistors | Transistor source |
 |---|---|---|---|---|
-| Clamp voltage | VIN 9 V, VCC 2.0 V, tt / ss_cold / ss_hot / ff_hot | 3.210 / 3.726 / 2.932 / 2.609 V | 3.210 / 3.734 / 2.945 / 2.598 V | `clamp` bench, `vclamp` |
-| Clamp voltage | VIN 9 V, VCC 4.2 V, tt / ss_cold / ss_hot / ff_hot | 3.352 / 3.868 / 3.093 / 2.758 V | 3.346 / 3.862 / 3.089 / 2.751 V | `clamp` bench, `vclamp` |
-| Diverted current | worst of VIN 0.1, 1.0 and 9 V, VCC 2.0 V, tt / ss_cold / ss_hot / ff_hot | 20.3 / 17.3 / 18.9 / 24.7 uA | 19.8 / 17.0 / 18.7 / 24.0 uA | `pulse` bench, `divert_ua` |
-| Wake-up | VIN 0.1 V, VCC 2.0 V, tt / ss_cold / ss_hot / ff_hot | 0.65 / 0.71 / 0.80 / 0.59 us | 0.69 / 0.70 / 0.89 / 0.69 us | `pulse` bench, `wake_us` |
-| Active VCC current | closed, VCC 2.0 V, tt | 76 uA | 97 uA | `pulse` bench, `active_ma` |
-| Active VCC current | closed, VCC 3.0 V, tt | 148 uA | 165 uA | `pulse` bench, `active_ma` |
+| Clamp voltage | VIN 9 V, VCC 2.0 V, tt / ss_cold / ss_hot / ff_hot | 3.210 / 3.726 / 2.932 / 2.609 V | 3.291 / 3.833 / 3.046 / 2.653 V | `clamp` bench, `vclamp` |
+| Clamp voltage | VIN 9 V, VCC 4.2 V, tt / ss_cold / ss_hot / ff_hot | 3.352 / 3.868 / 3.093 / 2.758 V | 3.402 / 3.911 / 3.179 / 2.791 V | `clamp` bench, `vclamp` |
+| Diverted current | worst of VIN 0.1, 1.0 and 9 V, VCC 2.0 V, tt / ss_cold / ss_hot / ff_hot | 20.3 / 17.3 / 18.9 / 24.7 uA | 19.8 / 17.0 / 18.6 / 24.0 uA | `pulse` bench, `divert_ua` |
+| Wake-up | VIN 0.1 V, VCC 2.0 V, tt / ss_cold / ss_hot / ff_hot | 0.65 / 0.71 / 0.86 / 0.59 us | 0.70 / 0.71 / 0.90 / 0.69 us | `pulse` bench, `wake_us` |
+| Active VCC current | closed, VCC 2.0 V, tt | 78 uA | 102 uA | `pulse` bench, `active_ma` |
+| Active VCC current | closed, VCC 3.0 V, tt | 144 uA | 172 uA | `pulse` bench, `active_ma` |
 | Noise density | closed, VIN 1.0 V, 1 kohm, 10 kHz, tt | 0.2848 nV/rtHz | 0.2843 nV/rtHz | `model` bench, 4kT Re(Z) of the switch at the model's VSG, `noise_rez_nv` |
 | Extra charge into OUT at a close after a 9 V pulse | VIN 0.1 V, 1.5 us after the open, tt, VCC 2.0 / 3.0 / 4.2 V | 38.7 / 38.3 / 38.2 pC | 39.6 / 27.4 / 24.3 pC | `make injection`, `benches/injection.sp` |
 
-The model's clamp voltage agrees within 0.4 %, because the clamp is a stack
-of thresholds that the clamp deck measures directly. The wake-up at 4.2 V is
+The `clamp` bench reads its clamp voltage 1.1 to 3.9 % above the model's,
+which the clamp deck measures on the stack alone; the `clamp_floor` and
+`clamp_ceiling` rows are held on the model's figure. The wake-up at 4.2 V is
 discussed with figure 6. The active current of the model leaves out the
 shifters, the window and the tie's bias, which none of the block decks holds.
 The extra charge after a high pulse (design review R15) is the difference of
@@ -597,11 +599,11 @@ switch at the model's VSG of 2.96 V for VIN 1.0 V and the output read at
 
 | Figure | Name | Value | Unit |
 |---|---|---|---|
-| Re(Z) at OUT, switch in parallel with 1 kohm | `noise_rez_ohm` | 4.875 | ohm |
+| Re(Z) at OUT, switch in parallel with 1 kohm | `noise_rez_ohm` | 4.876 | ohm |
 | 4kT Re(Z) | `noise_rez_nv` | 0.2843 | nV/rtHz |
 | Model, 4kTR of the closed switch in parallel with 1 kohm | `noise_model_nv` | 0.2848 | nV/rtHz |
 | Model against 4kT Re(Z) | `noise_model_error_pct` | +0.18 | % |
-| `.noise` density of the same deck | `noise_transistor_nv` | 0.2647 | nV/rtHz |
+| `.noise` density of the same deck | `noise_transistor_nv` | 0.2648 | nV/rtHz |
 | `.noise` over 4kT Re(Z), in power | `noise_power_ratio` | 0.867 | |
 
 The model agrees with 4kT Re(Z) within 0.2 %. The `.noise` density reads
@@ -687,23 +689,24 @@ open switch of the other arm blocks the difference in either direction.
 
 The timing rules follow from the rows of section 4. Each switch's CTRL must
 rise at least 2 us (the wake-up limit) before its phase current starts, and
-fall at the end of the phase. The generator may return to its baseline
-before, with or after CTRL's fall: with a return from 9 V to 0.1 V in
-100 ns starting anywhere from 0.8 us before to 0.5 us after it, to 4.5 V in
-100 ns starting 0.2 us after it, or to 0.1 V in 3 us from it, the switch carries under 10 uA within 0.86 us of CTRL at every corner
-and both supplies (section 4.2.3). The two CTRL inputs must never be high
-together, and the second phase's CTRL may rise only 1 us (the turn-off limit)
-after the first phase's falls, so the interphase gap is at least 1 us. The
-generator's compliance must allow for the switch's drop, at most 0.03 V at
-3 mA. The open switch of the other arm sees E's swing, which must stay within
-the open switch's edge limit of 9 V in 100 ns (section 3); a 3 mA phase with
-1 us edges moves E at 3 V/us. While a switch is closed, 17 to 41 uA of the phase current leaves
-through its gate circuit (section 4.1), so a current-mode phase of 3 mA
-delivers 0.6 to 1.4 % less charge than the generator's setting, 0.8 % at tt
-and 3.0 V (section 7). The charge that each close and open adds with real
-terminations has not yet been measured in transistors, and the model's charge
-figures of section 4.1 leave out the compensation capacitor and the tie, so
-charge balance must be held by the generator.
+fall at the end of the phase. The generator may return to its baseline before,
+with or after CTRL's fall: with a return from 9 V to 0.1 V in 100 ns starting
+anywhere from 0.8 us before to 0.5 us after it, to 4.5 V in 100 ns starting
+0.2 us after it, or to 0.1 V in 3 us from it, the switch carries under 10 uA
+within 0.86 us of CTRL at every corner and both supplies (section 4.2.3). The
+two CTRL inputs must never be high together, and the second phase's CTRL may
+rise only 1 us (the turn-off limit) after the first phase's falls, so the
+interphase gap is at least 1 us. The generator's compliance must allow for the
+switch's drop, at most 0.03 V at 3 mA. The open switch of the other arm sees
+E's swing, which must stay within the open switch's edge limit of 9 V in 100
+ns (section 3); a 3 mA phase with 1 us edges moves E at 3 V/us. While a switch
+is closed, 17 to 41 uA of the phase current leaves through its gate circuit
+(section 4.1), so a current-mode phase of 3 mA delivers 0.6 to 1.4 % less
+charge than the generator's setting, 0.8 % at tt and 3.0 V (section 7). The
+charge that each close and open adds with real terminations has not yet been
+measured in transistors, and the model's charge figures of section 4.1 leave
+out the compensation capacitor and the tie, so charge balance must be held by
+the generator.
 
 ## 9. Drawn core
 
@@ -752,10 +755,10 @@ and stand in `signoff/pending`, which CI prints.
 | Row | Limit | Best figure | Where | Reason |
 |---|---|---|---|---|
 | Open-switch leakage (binding) | 2 uA | 2.66 uA | ff_hot | Out of reach with this device. Nearly all of it is GIDL of the blocking device, 0.56 nA per um of width at L 0.6 um and 8.6 V from drain to gate in the kit's model, and a pair inside the 10 ohm on-resistance row with its 0.7 ohm of wiring leaks at least 2.16 uA. Four attempts are recorded in the design failures, section 10, and in `doc/attempts/leak_*.md`. |
-| n+ forward bias to its p-well (project) | 0.3 V | 0.85 V | ss_cold, 2.0 V | A 9 V to 0.1 V generator step in 100 ns with the switch closed carries G below VNEG, and the pull-down's drain junction conducts that charge back. The pump is left out of this row, which at 4.2 V reads 0.21 V at most. Four attempts, the analysis and the junction's charge per fall (14.3 pC at ss_cold, 2.0 V) are recorded in the design failures, section 11, and in `doc/attempts/pwell_forward_*.md`. |
+| n+ forward bias to its p-well (project) | 0.3 V | 0.85 V | ss_cold, 2.0 V | A 9 V to 0.1 V generator step in 100 ns with the switch closed carries G below VNEG, and the pull-down's drain junction conducts that charge back. The pump is left out of this row, which at 4.2 V reads 0.26 V at most. Four attempts, the analysis and the junction's charge per fall (14.3 pC at ss_cold, 2.0 V) are recorded in the design failures, section 11, and in `doc/attempts/pwell_forward_*.md`. |
 | n+ forward bias in the pump (project) | 0.3 V | 0.35 V | ss_hot, 2.0 V | At the end of the first transfer from rest the clip device has held `neg_gate` one threshold above GND while VNEG is still near GND, so `neg_gate` falls below VNEG. A burst whose last transfer is cut when the pump stops also leaves the flying capacitor floating, which the `pump` bench does not reach at any corner but which kicked both plates 0.36 to 0.47 V down in earlier forms of the pump. Three attempts and the analysis are recorded in the design failures, sections 26 to 28, and in `doc/attempts/pump_forward_*.md`. |
 | On-resistance, tt, 2.0 V (stretch) | 5 ohm | 7.08 ohm | tt | The switch width is set by the leakage; 5 ohm would need about twice the width and twice the leakage. |
-| Wake-up (stretch) | 0.5 us | 0.89 us | ss_hot, 2.0 V | The pump must first take VNEG to about -1.5 V before the pull-down conducts, and the slew of 70 pF at 0.23 mA follows. |
+| Wake-up (stretch) | 0.5 us | 0.90 us | ss_hot, 2.0 V | The pump must first take VNEG to about -1.5 V before the pull-down conducts, and the slew of 70 pF at 0.23 mA follows. |
 
 The three out-of-reach rows carry `out_of_reach` entries that name their records,
 one file an attempt plus the analysis: `doc/attempts/leak_*.md` in the locked

@@ -552,11 +552,18 @@ rising until the fire. A second kick, 1.7 times the fire delay after ON falls
 70 to 105 ns and drops it again, so P returns to its junctions wherever S
 went during the first kick and is taken below S from there. The rows
 `turn_off_return`, `turn_off_return_half` and `turn_off_return_slow` hold the
-case at every corner and both supplies. The new logic and the mirror's off
-devices add about 2 nA of leakage to the idle current at ff_hot and 4.2 V
+case at every corner and both supplies.
+
+What else moved, in the whole sign-off run: the new logic and the mirror's
+off devices add about 2 nA of leakage to the idle current at ff_hot and 4.2 V
 (16.2 nA against 14.0 nA, `signoff sim signoff/wurgate.toml idle --corner
-ff_hot`), and the tie's mirror device XMKS now carries the largest VGD and
-VDS of the macro, 9.27 and 9.32 V, when a fast IN edge lifts K above VCC.
+ff_hot`). On the `stress` bench the lowest n-well voltage moves from 0 to
+-0.020 V at ss_cold and 2.0 V, 0.45 us after an open at VIN 0.1 V, while the
+kick lifts G; the largest n+ forward bias at 4.2 V, on the clamp's X6 0.5 us
+into the close at VIN 0.1 V at ff_hot, moves from 0.21 to 0.26 V; and the
+tie's mirror device XMKS now carries the largest VGD and VDS of the macro,
+9.27 and 9.32 V, when an IN edge on the open switch lifts K above VCC. Each
+is inside its limit.
 
 The hold-up bench's turn-off with the clock stopped ran at a 10 ns step, and
 at ff_hot and 4.2 V a ring of the integration on the pulse gate's output set
