@@ -108,32 +108,32 @@ XMP5  E    EB   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58
 * kick lifts G within 0.9 us of ON at the slow corners and 2.0 V.
 XMN12 Y3   ONB  GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP12 X3   ONB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR3   X3   Y3   GND  sky130_fd_pr__res_high_po W=0.35 L=1370
+XR3   X3   Y3   GND  sky130_fd_pr__res_high_po W=0.35 L=1370  $ 1.7 times XR1 with the same capacitors, so the refresh comes at 1.7 times the fire delay
 XCY3  Y3   GND  sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XC3   X3   GND  sky130_fd_pr__cap_mim_m3_1 W=14 L=14
-XMN13 DM   X3   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN13 DM   X3   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum size, as the other delay inverters
 XMP13 DM   X3   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * gap, 105 ns at ss -20 C and 2.0 V, 70 ns at ff 85 C, three time constants
 * of K's rise
 XMN14 Y4   DM   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP14 X4   DM   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR4   X4   Y4   GND  sky130_fd_pr__res_high_po W=0.35 L=250
+XR4   X4   Y4   GND  sky130_fd_pr__res_high_po W=0.35 L=250  $ sets the gap
 XCY4  Y4   GND  sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XC4   X4   GND  sky130_fd_pr__cap_mim_m3_1 W=14 L=14
-XMN15 DM2  X4   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN15 DM2  X4   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum size
 XMP15 DM2  X4   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN16 DM2B DM2  GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN16 DM2B DM2  GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum size
 XMP16 DM2B DM2  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * gap gate, ONB and DM and not DM2
-XMN17 GAPB ONB  NG1  GND  sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN17 GAPB ONB  NG1  GND  sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ W 3, as the pulse gate's stack
 XMN18 NG1  DM   NG2  GND  sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMN19 NG2  DM2B GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCG1  NG1  GND  sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCG1  NG1  GND  sky130_fd_pr__cap_mim_m3_1 W=4 L=4  $ 30 fF, as on the pulse gate's stack nodes
 XCG2  NG2  GND  sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XMP17 GAPB ONB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP18 GAPB DM   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP19 GAPB DM2B VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN20 GAP  GAPB GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN20 GAP  GAPB GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum size
 XMP20 GAP  GAPB VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pulse gate
@@ -157,23 +157,23 @@ XMP9  KB   N3   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32
 * After a fast fall of S, P rests up to 0.8 V above S on its drain junctions,
 * so the kick must take P more than 2.5 V down to turn the pull-up on at
 * ss -20 C and 2.0 V. K therefore falls below GND, into VNEG, which the pump
-* still holds at the fire. The feed is split at KY, whose two diodes hold the
-* mirror near 3 uA in and 20 uA out at either supply.
-XMKL  KL   KZ   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* still holds at the fire. The feed is split at KY, whose two diodes keep the
+* mirror's output at 13 to 22 uA at either supply.
+XMKL  KL   KZ   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ feed switches, W 2; XRKI sets the current
 XMKJ  KJ   GAP  KL   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMKI  KI   N3   KJ   VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRKI  KI   KY   GND  sky130_fd_pr__res_high_po W=0.35 L=700
-XMKY1 KY   KY   KY2  VNEG sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRKI  KI   KY   GND  sky130_fd_pr__res_high_po W=0.35 L=700  $ feed 2.5 to 3 uA at 2.0 V, 9 uA at 4.2 V during the kick
+XMKY1 KY   KY   KY2  VNEG sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two diodes hold KY near VNEG plus two thresholds
 XMKY2 KY2  KY2  VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRKY  KY   KG   GND  sky130_fd_pr__res_high_po W=0.35 L=430
+XRKY  KY   KG   GND  sky130_fd_pr__res_high_po W=0.35 L=430  $ with XRKG, divides the feed into XMKD
 * 1 Mohm holds the mirror off between kicks, where leakage of the switches
 * above left it sinking from K into VNEG all the time ON was high.
 XRKG  KG   VNEG GND  sky130_fd_pr__res_high_po W=0.35 L=1080
-XMKD  KG   KG   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKS  K    KG   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMKD  KG   KG   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror input, L 1 for matching
+XMKS  K    KG   VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 1:8, 13 to 22 uA from K during the kick
 
 * three PMOS diodes from VCC set the kick at 4.2 V
-XMKF1 KF1  KF1  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMKF1 KF1  KF1  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ W 20: 18 to 19 uA at about 1 V each, K down to 0.4 to 0.9 V at 4.2 V
 XMKF2 KF2  KF2  KF1  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMKF3 K    K    KF2  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
@@ -182,19 +182,19 @@ XMKF3 K    K    KF2  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 
 * after the pump had stopped, and the pump's negative-side switches were then
 * forward biased 0.55 V at the next close. The latch cuts the feed at the
 * bottom of the fall, and N3 or GAP clears it.
-XMKFC KZ   KF1  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMKFC KZ   KF1  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ copy of XMKF1 into 2.15 Mohm: trips once the diodes carry about 1 uA
 XRKZ  KZ   GND  GND  sky130_fd_pr__res_high_po W=0.35 L=2150
-XMKZN KZB  KZ   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKZN KZB  KZ   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum size
 XMKZP KZB  KZ   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKZK KZ   KZB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMKZ1 KZ   N3   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKZK KZ   KZB  VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak keeper, L 1, so N3 or GAP overrides it
+XMKZ1 KZ   N3   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ resets, W 2 against the keeper
 XMKZ2 KZ   GAP  GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * GND-gated clamp, K no lower than about -1.1 V
 * An S edge during a kick drags K down through the capacitor, and this clamp
 * supplies it from GND, so K stays at least 0.6 V above VNEG and the mirror's
 * drain is never forward biased. It sets the kick at 2.0 V.
-XMKC  GND  GND  K    VNEG sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMKC  GND  GND  K    VNEG sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ W 8: 14 to 15 uA from GND at K of -1.05 to -1.14 V at 2.0 V
 
 * soft pull-up outside the pulse
 * K rises through 100 kohm at the pulse end, in about 150 ns. A fast rise
@@ -212,7 +212,7 @@ XMP11 K    DB   VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 
 * refresh pull-up for the gap
 * 22 kohm gives a rise of about 35 ns, slow enough to keep the step into OUT
 * under 10 uA and fast enough to finish within the gap.
-XMKR  KRF  GAPB VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMKR  KRF  GAPB VCC  VCC  sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ W 40, so XRKR sets the rise
 XRKR  KRF  K    GND  sky130_fd_pr__res_high_po W=0.35 L=24
 
 * ----------------------------------------------------------------------------
