@@ -31,10 +31,12 @@ set num_threads=1
 tran 5n 4.2u
 write edge.raw
 
-* gate-source of the tie's pull-up and of its lock
+* gate-source of the tie's two pull-ups and of their lock
 let pull_up = v(xdut.s) - v(xdut.xtie.p)
+let pull_up_dc = v(xdut.s) - v(xdut.xtie.pv)
 let lock = v(xdut.s) - v(xdut.xtie.q)
 meas tran pull_up_vgs max pull_up
+meas tran pull_up_dc_vgs max pull_up_dc
 meas tran lock_vgs max lock
 .endc
 .end

@@ -616,3 +616,9 @@ closed, ramps slower than 100 us, and the turn-off cases at a 1 ns step.
      - critical
      - Kick taken into VNEG, and repeated after a gap
      - rows ``turn_off_return``, ``_half``, ``_slow``
+   * - F15
+     - Generator returning from 9 V over 0.7 to 2 us around CTRL's fall,
+       2.0 V: the switch stayed closed
+     - critical
+     - Second pull-up, its gate held below S by a sink for the pulse
+     - rows ``turn_off_return_ramp``, ``_ramp_edge``, ``_ramp_5v``

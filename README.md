@@ -20,11 +20,13 @@ hold mirror of 8 to 20 uA then keeps G down, and wherever S is too low for the
 copy path the stack absorbs that small current, so little of the stimulus
 leaves the IN to OUT path. When
 CTRL falls, the shifters release the pull-down, and once the tie's lock has
-let go a one-shot fires a capacitively coupled pull-up that lifts G to S, and a resistor then holds VGS
-at 0 with no static current. The kick takes the coupling capacitor's lower
-plate into VNEG, and is repeated once after a short gap, so a generator that
-returns to its baseline as CTRL falls cannot leave the pull-up's gate above
-its threshold. Around both edges, while the slew window or the
+let go a one-shot fires two pull-ups that lift G to S, and a resistor then holds VGS
+at 0 with no static current. The first is capacitively coupled: its kick
+takes the coupling capacitor's lower plate into VNEG and is repeated once
+after a short gap, so it turns on at any S down to 0.1 V. The second has its
+gate pulled three diodes below S by a sink to GND for the whole pulse, so it
+stays on while a generator returning around CTRL's fall takes S down, for as
+long as the fall lasts and down to about 2 V. Around both edges, while the slew window or the
 turn-off runs, an NMOS from VCC holds S near GND, so the charge that the gate
 and its compensation capacitor draw from S before the channel forms comes
 through a channel and not through the switch's junctions.
@@ -54,7 +56,7 @@ The macro is split into the blocks below, one SPICE subcircuit a file in
                                   |     |
         +-------------------------+     +-----------------------+
         |  wurgate_tie                       wurgate_clamp       |
-        |  hold resistor, pulsed pull-up     diode stack S to G, |
+        |  hold resistor, 2 pulsed pull-ups  diode stack S to G, |
         |  one-shot, two kicks into VNEG,    copy via GND, VCC   |
         |  ON-gated lock, S floor from VCC   and VNEG mirrors    |
         +------------^------------+                              |
@@ -84,7 +86,7 @@ The ports of each block are given below.
 | `wurgate_driver` | G PD DRV BST VNEG GND VCC | W 100 cascode in its own p-well, GND-gated PMOS keeper, W 5 slew pull-down with 200 kohm PD bias and two-diode limit, hold mirror with a clamped feed (drawn) |
 | `wurgate_shifter` | A Y YB VCC GND VNEG | current injected from VCC into a VNEG-domain mirror, resistor load, buffers; one for ON (DRV), one for the slew window (BST) (drawn) |
 | `wurgate_window` | ON DRV WIN VCC GND VNEG | armed by ON once DRV stands a threshold above VNEG (NMOS into VNEG from a 2 Mohm load, ratioed reader), 880 kohm and 2.2 pF delay on arming, reset on ON falling, WIN = armed and not delayed |
-| `wurgate_tie` | S G ON WIN VCC GND VNEG | 1.5 Mohm hold, W 60 pull-up, 1.15 pF coupling, three-diode gate clamp, ON-gated lock with a Widlar sink, one-shot that fires after the lock's release (0.2 to 0.34 us), kicks again after a 70 to 105 ns gap at 0.36 to 0.58 us and lasts to 0.8 to 1.3 us, kick pulled into VNEG by a latched mirror and set by three VCC diodes and a GND-gated clamp, 10 pF S reservoir, S floor (W 100 NMOS from VCC) during the slew window and the turn-off |
+| `wurgate_tie` | S G ON WIN VCC GND VNEG | 1.5 Mohm hold, W 60 pull-up, 1.15 pF coupling, three-diode gate clamp, ON-gated lock with a Widlar sink, second W 60 pull-up whose gate a Widlar sink to GND (14 to 48 uA) holds three diodes below S for the whole pulse, locked by the same gate, one-shot that fires after the lock's release (0.2 to 0.34 us), kicks again after a 70 to 105 ns gap at 0.36 to 0.58 us and lasts to 0.8 to 1.3 us, kick pulled into VNEG by a latched mirror and set by three VCC diodes and a GND-gated clamp, 10 pF S reservoir, S floor (W 100 NMOS from VCC) during the slew window and the turn-off |
 | `wurgate_pump` | CLK ON VCC GND VNEG | run delay of 0.2 to 0.35 us after ON falls, clock gate, two-phase drive, 200 pF flying capacitor, 120 pF reservoir, park resistors |
 
 ## 2. Results
@@ -109,7 +111,7 @@ makes that row's figure alone.
 | VDS, every 5 V device | 10.5 V | 9.32 V | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml stress --corner ss_cold` |
 | VGS, VGD, VDS with mismatch (20 samples each) | 5.0, 10.5, 10.5 V | 4.78, 8.89, 9.26 V | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_cold --samples 20` |
 | Wake-up at VIN 0.1 V | 2 us | 0.90 us | ss_hot, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
-| Turn-off to 10 uA | 1 us | 0.46 us | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_cold` |
+| Turn-off to 10 uA | 1 us | 0.46 us | ss_hot, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
 | Open-switch leakage, 9 V across | 2 uA | 2.66 uA | ff_hot | missed, out of reach | extracted core | `signoff sim signoff/wurgate.toml leak --corner ff_hot` |
 | Idle VCC current, IN at 0.1 V, OUT to GND through 1 kohm | 100 nA | 16.2 nA | ff_hot, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml idle --corner ff_hot` |
 | Active VCC current, 3.0 V | 0.6 mA | 0.17 mA | tt | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner tt` |
@@ -137,10 +139,13 @@ the same run.
 | Switch error against VIN + 0.5 V through a 100 ns 0.1 to 9 V step, closed | 2 % | 0.93 % | ss_hot, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
 | VGS at start-up and closed VIN 0.5 to 2 V | 5.0 V | 4.78 V | ss_cold, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_cold` |
 | Stimulus current leaving the IN to OUT path while closed | 50 uA | 41.3 uA | ff_hot, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ff_hot` |
-| Turn-off to 10 uA after a close at VIN 9 V, 20 mismatch samples | 1 us | 0.275 us | ff_hot, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml turnoff --samples 20` |
-| Turn-off to 10 uA, generator falling 9 to 0.1 V in 100 ns, starting 0.8, 0.4 and 0 us before and 0.2 and 0.3 us after CTRL falls | 1 us | 0.86 us | ss_cold, 2.0 V, 0.3 us after | met | extracted core | `signoff sim signoff/wurgate.toml release --corner ss_cold --at vdd=2.0 --at edge=0.3u` |
-| Turn-off to 10 uA, generator falling 9 to 4.5 V in 100 ns, 0.2 us after CTRL falls | 1 us | 0.70 us | tt, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml release --corner tt --at vdd=2.0 --at edge=0.2u --at vlow=4.5` |
-| Turn-off to 10 uA, generator falling 9 to 0.1 V in 3 us from CTRL's fall | 1 us | 0.80 us | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml release --corner ss_cold --at vdd=2.0 --at fall=3u --at tstop=5u` |
+| Turn-off to 10 uA after a close at VIN 9 V, 20 mismatch samples | 1 us | 0.226 us | ff_hot, 4.2 V | met | extracted core | `signoff sim signoff/wurgate.toml turnoff --samples 20` |
+| Turn-off to 10 uA, generator falling 9 to 0.1 V in 100 ns, starting 0.8, 0.4 and 0 us before and 0.2 and 0.3 us after CTRL falls | 1 us | 0.85 us | ss_cold, 2.0 V, 0.3 us after | met | extracted core | `signoff sim signoff/wurgate.toml release --corner ss_cold --at vdd=2.0 --at edge=0.3u` |
+| Turn-off to 10 uA, generator falling 9 to 4.5 V in 100 ns, 0.2 us after CTRL falls | 1 us | 0.39 us | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml release --corner ss_cold --at vdd=2.0 --at edge=0.2u --at vlow=4.5` |
+| Turn-off to 10 uA, generator falling 9 to 0.1 V in 3 us from CTRL's fall | 1 us | 0.38 us | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml release --corner ss_cold --at vdd=2.0 --at fall=3u --at tstop=5u` |
+| Turn-off to 10 uA, generator falling 9 to 0.1 V in 0.7, 1 and 2 us from CTRL's fall | 1 us | 0.47 us | ff_hot, 4.2 V, 0.7 us | met | extracted core | `signoff sim signoff/wurgate.toml release --corner ff_hot --at vdd=4.2 --at fall=0.7u` |
+| Turn-off to 10 uA, generator falling 9 to 0.1 V in 1 us, starting 0.3 us before and 0.2 us after CTRL falls | 1 us | 0.39 us | ss_cold, 2.0 V, 0.3 us before | met | extracted core | `signoff sim signoff/wurgate.toml release --corner ss_cold --at vdd=2.0 --at fall=1u --at edge=-0.3u` |
+| Turn-off to 10 uA, generator falling 5 to 0.1 V in 1 us from CTRL's fall | 1 us | 0.39 us | ss_cold, 2.0 V | met | extracted core | `signoff sim signoff/wurgate.toml release --corner ss_cold --at vdd=2.0 --at fall=1u --at vin=5` |
 | Clamp voltage at VCC 2.0 V, at least | 2.5 V | 2.61 V | ff_hot | met | model | `signoff sim signoff/wurgate.toml model_clamp --corner ff_hot` |
 | Clamp voltage at VCC 4.2 V, at most | 4.4 V | 3.87 V | ss_cold | met | model | `signoff sim signoff/wurgate.toml model_clamp --corner ss_cold` |
 
@@ -223,15 +228,16 @@ row.
 
 With six mismatch samples at the worst corners, outside CI, the stress
 figures hold (`signoff sim signoff/wurgate.toml stress --corner ss_cold --at vdd=4.2
---samples 6`: largest gate-source voltage 4.776 to 4.784 V, gate-drain
+--samples 6`: largest gate-source voltage 4.776 to 4.782 V, gate-drain
 9.268 to 9.272 V, drain-source 9.320 to 9.323 V), and so do the wake-up and
 the turn-off (`signoff sim signoff/wurgate.toml pulse --corner
 ss_cold,ss_hot --at vdd=2.0 --samples 6`: wake-up 0.701 to 0.710 us at
-ss_cold and 0.892 to 0.907 us at ss_hot, turn-off 0.453 to 0.466 us and
-0.454 to 0.466 us). `close` at ss_cold and 2.0 V with six samples gives
-`nwell_min` of -0.071 to -0.074 V and the tie's forward bias 0.089 to
-0.097 V. `make release` runs the slowest case of the returning generator
-over ten samples at ss_cold and ss_hot, 2.0 V: 0.825 to 0.872 us.
+ss_cold and 0.892 to 0.908 us at ss_hot, turn-off 0.451 to 0.464 us and
+0.455 to 0.466 us). `close` at ss_cold and 2.0 V with six samples gives
+`nwell_min` of -0.070 to -0.073 V and the tie's forward bias 0.148 to
+0.151 V, on the second pull-up's sink XMVS. `make release` runs the slowest 100 ns return of the generator
+over ten samples at ss_cold and ss_hot, 2.0 V (0.406 to 0.870 us), and the
+slowest 0.7 to 2 us return, 0.7 us at ff_hot and 4.2 V (0.226 to 0.472 us).
 
 What holds the time is the pump: each clock edge takes about 100 time points
 through its gate chain, and every bench runs it while the switch is closed.
@@ -274,10 +280,11 @@ bench with four mismatch samples at every corner, both supplies and VIN 0.1,
 4.5 and 9 V (configuration `sweeps/turnoff.toml`, about 20 minutes on eight
 cores), `make release` steps the start of the generator's return from 9 V
 to 0.1 V in 100 ns every 50 to 200 ns from 0.8 us before to 0.5 us after
-CTRL falls at every corner and both supplies, and runs its slowest case over
-ten mismatch samples at ss_cold and ss_hot (configuration
-`sweeps/release.toml`, 140 runs, 15 minutes with `JOBS=3` beside other
-simulations), and `make edge`
+CTRL falls, and the return's length from 0.2 to 2 us against its start from
+1 us before to 0.4 us after, at every corner and both supplies, runs a 1 us
+return at 2.5 and 3.0 V, and runs the slowest case of each kind over ten
+mismatch samples (configuration `sweeps/release.toml`, 446 runs, 20 minutes
+with `JOBS=8`), and `make edge`
 steps IN by 9 V in 10, 30 and 100 ns on the open switch at ss_cold and
 ff_hot (configuration `sweeps/edge.toml`).
 

@@ -33,12 +33,16 @@ has switched, so it also serves a power-up with CTRL already high. A hold
 mirror of 8 to 20 uA then keeps G down, and the stack absorbs that small
 current where the clamp holds, so little of the stimulus leaves the IN to OUT
 path. When CTRL falls, the shifters release the pull-down, and once the tie's
-lock has let go a one-shot fires a capacitively coupled pull-up that lifts G
-to S, and a 1.5 Mohm resistor then holds VGS at 0 with no static current. The
-kick takes the coupling capacitor's lower plate into VNEG, which the pump
-still holds, and is repeated once after a short gap, so the turn-off holds
-when the generator returns to its baseline as CTRL falls (section 4.2.3). The
-pump runs only while CTRL and EN are high, from the 10 MHz CLK.
+lock has let go a one-shot fires two pull-ups that lift G to S, and a
+1.5 Mohm resistor then holds VGS at 0 with no static current. The first is
+capacitively coupled: its kick takes the coupling capacitor's lower plate
+into VNEG, which the pump still holds, and is repeated once after a short
+gap, so it turns on at any S down to 0.1 V. The second has its gate pulled
+three diodes below S by a sink to GND for the whole pulse, so it stays on
+while S falls, for as long as the fall lasts and down to about 2 V. Together
+they hold the turn-off when the generator returns to its baseline around
+CTRL's fall (section 4.2.3). The pump runs only while CTRL and EN are high,
+from the 10 MHz CLK.
 
 Until G is a threshold below S, the gate and the 29 pF compensation capacitor
 draw their charge from S, and at low VIN only the switch's drain junctions
@@ -61,7 +65,7 @@ The macro is split into the blocks below, one SPICE subcircuit a file in
                                   |     |
         +-------------------------+     +-----------------------+
         |  wurgate_tie                       wurgate_clamp       |
-        |  hold resistor, pulsed pull-up     diode stack S to G, |
+        |  hold resistor, 2 pulsed pull-ups  diode stack S to G, |
         |  one-shot, two kicks into VNEG,    copy via GND, VCC   |
         |  ON-gated lock, S floor from VCC   and VNEG mirrors    |
         +------------^------------+                              |
@@ -91,7 +95,7 @@ The blocks and their ports are listed below.
 | `wurgate_driver` | G PD DRV BST VNEG GND VCC | W 100 cascode in its own p-well, GND-gated PMOS keeper, W 5 slew pull-down with 200 kohm PD bias and two-diode limit, hold mirror with a clamped feed (drawn) |
 | `wurgate_shifter` | A Y YB VCC GND VNEG | current injected from VCC into a VNEG-domain mirror, resistor load, buffers; one for ON (DRV), one for the slew window (BST) (drawn) |
 | `wurgate_window` | ON DRV WIN VCC GND VNEG | armed by ON once DRV stands a threshold above VNEG (NMOS into VNEG from a 2 Mohm load, ratioed reader), 880 kohm and 2.2 pF delay on arming, reset on ON falling, WIN = armed and not delayed |
-| `wurgate_tie` | S G ON WIN VCC GND VNEG | 1.5 Mohm hold, W 60 pull-up, 1.15 pF coupling, three-diode gate clamp, ON-gated lock with a Widlar sink, one-shot that fires after the lock's release (0.2 to 0.34 us), kicks again after a 70 to 105 ns gap at 0.36 to 0.58 us and lasts to 0.8 to 1.3 us, kick pulled into VNEG by a latched mirror and set by three VCC diodes and a GND-gated clamp, 10 pF S reservoir, S floor (W 100 NMOS from VCC) during the slew window and the turn-off |
+| `wurgate_tie` | S G ON WIN VCC GND VNEG | 1.5 Mohm hold, W 60 pull-up, 1.15 pF coupling, three-diode gate clamp, ON-gated lock with a Widlar sink, second W 60 pull-up whose gate a Widlar sink to GND (14 to 48 uA) holds three diodes below S for the whole pulse, locked by the same gate, one-shot that fires after the lock's release (0.2 to 0.34 us), kicks again after a 70 to 105 ns gap at 0.36 to 0.58 us and lasts to 0.8 to 1.3 us, kick pulled into VNEG by a latched mirror and set by three VCC diodes and a GND-gated clamp, 10 pF S reservoir, S floor (W 100 NMOS from VCC) during the slew window and the turn-off |
 | `wurgate_pump` | CLK ON VCC GND VNEG | run delay of 0.2 to 0.35 us after ON falls, clock gate, two-phase drive, 200 pF flying capacitor, 120 pF reservoir |
 
 ## 3. Pins
@@ -163,9 +167,9 @@ The timing figures are read on the pulses of the `pulse` bench (electrode
 |---|---|---|---|---|---|---|---|
 | Wake-up | CTRL rising to on-resistance within twice its final value, VIN 0.1 V | 0.51 | 0.54 | 0.90 | us | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
 | Wake-up, model | the same, VCC 2.0 V | 0.59 | 0.65 | 0.86 | us | model | `signoff sim signoff/wurgate.toml model --corner ss_hot` |
-| Turn-off | CTRL falling to switch current under 10 uA | 0.28 | 0.36 | 0.46 | us | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_cold` |
-| Turn-off after a close at VIN 9 V, mismatch | 20 samples, ff_hot, 4.2 V, last time above 10 uA | 0.264 | | 0.275 | us | extracted core | `signoff sim signoff/wurgate.toml turnoff --samples 20` |
-| Turn-off, generator returning | VIN 9 V to 0.1 V in 100 ns starting 0.8 us before to 0.3 us after CTRL falls, to 4.5 V, or to 0.1 V in 3 us; last time above 10 uA | 0.27 | | 0.86 | us | extracted core | `signoff sim signoff/wurgate.toml release --corner ss_cold` |
+| Turn-off | CTRL falling to switch current under 10 uA | 0.28 | 0.36 | 0.46 | us | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
+| Turn-off after a close at VIN 9 V, mismatch | 20 samples, ff_hot, 4.2 V, last time above 10 uA | 0.219 | | 0.226 | us | extracted core | `signoff sim signoff/wurgate.toml turnoff --samples 20` |
+| Turn-off, generator returning | VIN 9 V to 0.1 V in 100 ns starting 0.8 us before to 0.3 us after CTRL falls, to 4.5 V, or to 0.1 V in 0.7, 1, 2 or 3 us; 1 us starting 0.3 us before or 0.2 us after; 5 V to 0.1 V in 1 us; last time above 10 uA | 0.23 | | 0.85 | us | extracted core | `signoff sim signoff/wurgate.toml release --corner ss_cold` |
 | Clamp settling | VCC ramp with VIN at 9 V, then CTRL, to 5 % of the clamp voltage | 0.51 | | 1.34 | us | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_hot` |
 | Power-up with CTRL high | VCC good to on-resistance within twice its final value, VIN 0.1 V, VCC 0 to 2.0 or 4.2 V in 10 us | 0 | 0 | 0 | us | extracted core | `signoff sim signoff/wurgate.toml close --corner ss_cold` |
 | Slew window | arming (ON high and DRV switched) to the end of the strong pull-down, VCC 2.0 V | | 1.16 | | us | model deck `window` | `signoff sim signoff/wurgate.toml model --corner tt` |
@@ -222,13 +226,13 @@ core). The on-resistance and VNEG before the stop are averages over the last
 | Corner | VCC (V) | On-resistance before the stop (ohm) | VNEG before the stop (V) | Hold-up (us) | VNEG at 10 ohm (V) | Turn-off, clock stopped (us) |
 |---|---|---|---|---|---|---|
 | tt      | 2.0 | 7.32 | -1.973 |  6.87 | -1.563 | 0.39 |
-| tt      | 4.2 | 4.85 | -4.121 | 20.30 | -1.555 | 0.34 |
+| tt      | 4.2 | 4.85 | -4.128 | 20.30 | -1.555 | 0.34 |
 | ss_cold | 2.0 | 6.94 | -1.977 |  8.10 | -1.582 | 0.47 |
-| ss_cold | 4.2 | 3.96 | -4.135 | 26.05 | -1.575 | 0.40 |
+| ss_cold | 4.2 | 3.96 | -4.132 | 26.06 | -1.575 | 0.40 |
 | ss_hot  | 2.0 | 8.91 | -1.973 |  4.25 | -1.756 | 0.47 |
-| ss_hot  | 4.2 | 6.31 | -4.138 | 20.95 | -1.748 | 0.42 |
+| ss_hot  | 4.2 | 6.31 | -4.138 | 20.96 | -1.748 | 0.42 |
 | ff_hot  | 2.0 | 7.80 | -1.967 |  5.39 | -1.556 | 0.32 |
-| ff_hot  | 4.2 | 6.28 | -4.111 | 14.66 | -1.545 | 0.29 |
+| ff_hot  | 4.2 | 6.28 | -4.104 | 14.66 | -1.545 | 0.29 |
 
 The on-resistance passes 10 ohm once VNEG has risen to about -1.6 V at either
 supply, so the hold-up is set by the distance from -VCC to that level. It is
@@ -260,65 +264,105 @@ leave the pull-up off. The pull-up pulse lasts until 0.8 to 1.3 us after
 CTRL, and K rises through 100 kohm at its end, so that edge couples under
 10 uA into OUT.
 
+A kick moves P once, and K then holds P through the coupling capacitor, so
+an S fall that outlasts a kick takes its margin back at the slew rate of S.
+For the whole pulse, from the fire to its end, a Widlar sink to GND (14 uA
+at ss_cold and 2.0 V, 48 uA at ff_hot and 4.2 V) also pulls the gate PV of a
+second W 60 pull-up down to three diodes below S. PV has no coupling
+capacitor, so it reaches 4.3 V below S within 50 ns of the fire at ss_cold
+and 2.0 V and follows S down for as long as S falls. It cannot go below GND,
+so below S of about 2 V the kicked pull-up does the work. While ON is high
+PV is tied to S by a lock from the same gate as P's.
+
 The `turnoff` bench closes the switch for 1.4 us with VNEG already charged,
 at VIN 0.1, 4.5 or 9 V through 10 ohm into 1 kohm, drops CTRL and reads the
 last time the switch current is above 10 uA, over 1.7 us after CTRL, and the
 VSG left 0.5 us after CTRL. The sign-off holds the turn-off at 1 us with 20
 mismatch samples at ff_hot, 4.2 V and VIN 9 V (row `turn_off_mismatch`,
-0.264 to 0.275 us in `signoff sim signoff/wurgate.toml turnoff --samples 20`).
+0.219 to 0.226 us in `signoff sim signoff/wurgate.toml turnoff --samples 20`).
 
 The table below gives the range over four mismatch samples at every corner,
 both supplies and the three generator levels (`make turnoff`, configuration
 `sweeps/turnoff.toml`, extracted core). Every one of the 96 runs turns off
-within 0.26 to 0.47 us.
+within 0.22 to 0.47 us.
 
 | Corner | VCC (V) | Turn-off, VIN 0.1 V (us) | Turn-off, VIN 4.5 V (us) | Turn-off, VIN 9 V (us) | VSG 0.5 us after CTRL, largest (V) |
 |---|---|---|---|---|---|
-| tt | 2.0 | 0.375 to 0.383 | 0.372 to 0.378 | 0.370 to 0.380 | 0.02 |
-| tt | 4.2 | 0.332 to 0.335 | 0.318 to 0.321 | 0.321 to 0.324 | 0.00 |
-| ss_cold | 2.0 | 0.453 to 0.462 | 0.460 to 0.468 | 0.465 to 0.470 | 0.09 |
-| ss_cold | 4.2 | 0.392 to 0.396 | 0.375 to 0.379 | 0.374 to 0.379 | 0.00 |
-| ss_hot | 2.0 | 0.457 to 0.465 | 0.460 to 0.467 | 0.463 to 0.467 | 0.09 |
-| ss_hot | 4.2 | 0.411 to 0.415 | 0.395 to 0.398 | 0.399 to 0.402 | 0.01 |
-| ff_hot | 2.0 | 0.315 to 0.321 | 0.310 to 0.312 | 0.315 to 0.321 | 0.01 |
-| ff_hot | 4.2 | 0.280 to 0.282 | 0.263 to 0.266 | 0.264 to 0.273 | 0.00 |
+| tt | 2.0 | 0.376 to 0.383 | 0.309 to 0.313 | 0.294 to 0.305 | 0.01 |
+| tt | 4.2 | 0.332 to 0.335 | 0.281 to 0.283 | 0.276 to 0.278 | 0.00 |
+| ss_cold | 2.0 | 0.453 to 0.461 | 0.385 to 0.391 | 0.369 to 0.375 | 0.03 |
+| ss_cold | 4.2 | 0.392 to 0.396 | 0.341 to 0.352 | 0.337 to 0.340 | 0.00 |
+| ss_hot | 2.0 | 0.457 to 0.465 | 0.376 to 0.383 | 0.368 to 0.369 | 0.04 |
+| ss_hot | 4.2 | 0.412 to 0.415 | 0.352 to 0.355 | 0.349 to 0.352 | 0.01 |
+| ff_hot | 2.0 | 0.315 to 0.321 | 0.243 to 0.252 | 0.235 to 0.239 | 0.00 |
+| ff_hot | 4.2 | 0.280 to 0.282 | 0.225 to 0.228 | 0.222 to 0.223 | 0.00 |
 
 A stimulus phase normally ends with the generator returning to its baseline
 at about the time CTRL falls. The `release` bench closes the switch at VIN
 9 V for 1.4 us with VNEG already charged, drops CTRL, and lets the generator
-fall from 9 V through 10 ohm, starting at a set time against CTRL's fall
-(negative is before it), and reads the last time the electrode current is
-above 10 uA over 1.7 us after CTRL, from the samples, so a switch still
-conducting at the end of the run fails. The sign-off holds the fall to
-0.1 V in 100 ns starting 0.8, 0.4 and 0 us before and 0.2 and 0.3 us after
-CTRL, the fall to 4.5 V in 100 ns starting 0.2 us after it, and a fall to
-0.1 V in 3 us from CTRL, at every corner and both supplies (rows
-`turn_off_return`, `turn_off_return_half` and `turn_off_return_slow`): every
-run turns off within 0.27 to 0.86 us.
+fall linearly from 9 V through 10 ohm, starting at a set time against
+CTRL's fall (negative is before it), and reads the last time the electrode
+current is above 10 uA over 1.7 us after CTRL, from the samples, so a switch
+still conducting at the end of the run fails. The sign-off holds, at every corner and both supplies, the
+fall to 0.1 V in 100 ns starting 0.8, 0.4 and 0 us before and 0.2 and 0.3 us
+after CTRL, the fall to 4.5 V in 100 ns starting 0.2 us after it, falls to
+0.1 V in 0.7, 1, 2 and 3 us from CTRL, a 1 us fall starting 0.3 us before
+and 0.2 us after it, and a 1 us fall from 5 V (rows `turn_off_return`,
+`turn_off_return_half`, `turn_off_return_slow`, `turn_off_return_ramp`,
+`turn_off_return_ramp_edge` and `turn_off_return_ramp_5v`): every run turns
+off within 0.22 to 0.85 us.
 
-The table below steps the start of the 100 ns fall to 0.1 V every 50 to
-200 ns from 0.8 us before to 0.5 us after CTRL (15 starts a corner and
-supply, `make release`, configuration `sweeps/release.toml`, extracted core).
-A fall that starts 0.4 us or more after CTRL meets an open switch at most
-corners, and the figure is then the end of the edge itself coupling into
-the electrode through the open switch's capacitance.
+The tables below come from `make release` (configuration
+`sweeps/release.toml`, extracted core, 446 runs). The first steps the start
+of the 100 ns fall to 0.1 V every 50 to 200 ns from 0.8 us before to 0.5 us
+after CTRL (15 starts a corner and supply). A fall that starts 0.4 us or more
+after CTRL meets an open switch at most corners, and the figure is then the
+end of the edge itself coupling into the electrode through the open switch's
+capacitance.
 
 | Corner | VCC (V) | Turn-off over the 15 starts (us) | Slowest start, after CTRL (us) | VSG 1.7 us after CTRL, largest (V) |
 |---|---|---|---|---|
-| tt | 2.0 | 0.39 to 0.71 | 0.3 | 0.00 |
-| tt | 4.2 | 0.34 to 0.64 | 0.2 | 0.01 |
-| ss_cold | 2.0 | 0.47 to 0.86 | 0.3 to 0.4 | 0.00 |
-| ss_cold | 4.2 | 0.40 to 0.76 | 0.3 | 0.01 |
-| ss_hot | 2.0 | 0.47 to 0.84 | 0.35 | 0.01 |
-| ss_hot | 4.2 | 0.42 to 0.80 | 0.3 | 0.01 |
-| ff_hot | 2.0 | 0.32 to 0.60 | 0.5 | 0.26 |
-| ff_hot | 4.2 | 0.28 to 0.60 | 0.5 | 0.08 |
+| tt | 2.0 | 0.35 to 0.70 | 0.2 | 0.00 |
+| tt | 4.2 | 0.34 to 0.63 | 0.2 | 0.01 |
+| ss_cold | 2.0 | 0.45 to 0.85 | 0.25 to 0.3 | 0.00 |
+| ss_cold | 4.2 | 0.40 to 0.76 | 0.25 | 0.00 |
+| ss_hot | 2.0 | 0.45 to 0.84 | 0.25 | 0.01 |
+| ss_hot | 4.2 | 0.40 to 0.77 | 0.25 | 0.00 |
+| ff_hot | 2.0 | 0.30 to 0.60 | 0.5 | 0.07 |
+| ff_hot | 4.2 | 0.25 to 0.60 | 0.5 | 0.00 |
 
-The turn-off is slowest when the fall starts 0.15 to 0.4 us after CTRL,
-where it overlaps the first kick, and the second kick then opens the switch.
-Ten mismatch samples of the slowest case in the sign-off, a start 0.3 us
-after CTRL at ss_cold and ss_hot and 2.0 V, turn off in 0.825 to 0.872 us
-(row `turn_off_return_mismatch` of `make release`).
+The second steps the length of the fall from 9 V to 0.1 V (0.2, 0.3, 0.5,
+0.7, 1 and 2 us) against its start (1, 0.5 and 0.2 us before, and 0, 0.2 and
+0.4 us after CTRL), 36 returns a corner and supply, over 2.6 to 3.0 us after
+CTRL.
+
+| Corner | VCC (V) | Turn-off over the 36 returns (us) | Slowest return, start after CTRL and length (us) | VSG 3.0 us after CTRL, largest (V) |
+|---|---|---|---|---|
+| tt | 2.0 | 0.30 to 0.69 | 0, 0.3 | 0.09 |
+| tt | 4.2 | 0.28 to 0.62 | 0, 0.3 | 0.10 |
+| ss_cold | 2.0 | 0.37 to 0.86 | -0.2, 0.7 | 0.07 |
+| ss_cold | 4.2 | 0.34 to 0.41 | 0, 0.3 | 0.07 |
+| ss_hot | 2.0 | 0.36 to 0.84 | 0.2, 0.2 | 0.07 |
+| ss_hot | 4.2 | 0.35 to 0.77 | 0.2, 0.2 | 0.07 |
+| ff_hot | 2.0 | 0.24 to 0.55 | -0.2, 0.5 | 0.12 |
+| ff_hot | 4.2 | 0.22 to 0.69 | 0.4, 0.3 | 0.13 |
+
+The turn-off is slowest where S reaches about 2 V or less soon after the fire,
+so that the second pull-up acts only briefly, while the fall still overlaps
+the first kick: a 100 ns fall starting 0.2 to 0.3 us after CTRL, or a 0.7 us
+fall starting 0.2 us before it, at 2.0 V. The second kick then opens the
+switch. Where S is still above about 2 V at the fire, the second pull-up opens
+the switch, and a fall that goes on after that couples into the electrode
+through the open switch's capacitance: at ff_hot and 4.2 V a 0.7 us fall from
+CTRL (12.7 V/us) couples 6 to 8 uA once the switch has opened at 0.23 us, and
+the second kick lifts that over 10 uA at 0.47 us after CTRL in 6 of 10
+mismatch samples. The 1 us fall from CTRL turns off within 0.24 to 0.36 us at
+2.5 and 3.0 V at every corner (row `turn_off_return_ramp_mid`). Ten mismatch
+samples of the slowest 100 ns case in the sign-off, a start 0.3 us after CTRL
+at ss_cold and ss_hot and 2.0 V, turn off in 0.406 to 0.870 us (row
+`turn_off_return_mismatch`), and ten of the slowest case of the 0.7 to 2 us
+rows, a 0.7 us fall from CTRL at ff_hot and 4.2 V, in 0.226 to 0.472 us (row
+`turn_off_return_ramp_mismatch`).
 
 ### 4.3 Clamp and device stress
 
@@ -350,34 +394,38 @@ P, which the 1.15 pF coupling capacitor ties to K and a three-diode clamp
 ties to S. An IN or OUT edge lifts S faster than P, and the clamp then holds
 the pull-up's gate-source voltage. With ON low, K is held up only through
 100 kohm outside the pull-up pulse, so K and P follow the edge together. The
-`edge` bench (`make edge`, configuration `sweeps/edge.toml`) opens the switch
-after a 1.4 us pulse at VIN 0.1 V, so S is low, and steps IN from 0.1 to 9 V
-through 10 ohm 0.3 us after CTRL falls (inside the pull-up pulse) and 1.7 us
-after it (past the pulse). The table below gives the pull-up's largest
-gate-source voltage in each case and the largest of every 5 V device over
-both; at 4.2 V that is the pump's XN33 at its start, 4.53 to 4.55 V.
+second pull-up XMPV has its own three-diode clamp from S to its gate PV,
+which has no coupling capacitor and follows S through 1 Mohm outside the
+pulse. The `edge` bench (`make edge`, configuration `sweeps/edge.toml`)
+opens the switch after a 1.4 us pulse at VIN 0.1 V, so S is low, and steps
+IN from 0.1 to 9 V through 10 ohm 0.3 us after CTRL falls (inside the
+pull-up pulse) and 1.7 us after it (past the pulse). The table below gives
+each pull-up's largest gate-source voltage in each case and the largest of
+every 5 V device over both; at ff_hot and 4.2 V that is the pump's XN33 at
+its start.
 
-| Corner | VCC (V) | 9 V edge in (ns) | Pull-up, 0.3 us after CTRL (V) | Pull-up, 1.7 us after CTRL (V) | Any device (V) |
-|---|---|---|---|---|---|
-| ss_cold | 2.0 | 100 | 4.48 | 4.46 | 4.48 |
-| ss_cold | 2.0 | 30 | 3.93 | 2.76 | 3.93 |
-| ss_cold | 2.0 | 10 | 3.56 | 2.88 | 3.56 |
-| ss_cold | 4.2 | 100 | 4.41 | 4.46 | 4.53 |
-| ss_cold | 4.2 | 30 | 4.05 | 3.57 | 4.53 |
-| ss_cold | 4.2 | 10 | 3.82 | 3.57 | 4.53 |
-| ff_hot | 2.0 | 100 | 3.44 | 3.44 | 3.44 |
-| ff_hot | 2.0 | 30 | 3.02 | 2.32 | 3.02 |
-| ff_hot | 2.0 | 10 | 2.90 | 2.54 | 2.90 |
-| ff_hot | 4.2 | 100 | 3.44 | 3.44 | 4.55 |
-| ff_hot | 4.2 | 30 | 3.02 | 2.59 | 4.55 |
-| ff_hot | 4.2 | 10 | 2.95 | 2.59 | 4.55 |
+| Corner | VCC (V) | 9 V edge in (ns) | XMPU, 0.3 us after CTRL (V) | XMPU, 1.7 us after CTRL (V) | XMPV, 0.3 us after CTRL (V) | XMPV, 1.7 us after CTRL (V) | Any device (V) |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 2.0 | 100 | 4.48 | 4.46 | 4.34 | 1.39 | 4.48 |
+| ss_cold | 2.0 | 30 | 4.01 | 2.84 | 4.28 | 1.12 | 4.28 |
+| ss_cold | 2.0 | 10 | 3.65 | 2.97 | 4.28 | 1.18 | 4.28 |
+| ss_cold | 4.2 | 100 | 4.41 | 4.46 | 4.61 | 1.39 | 4.61 |
+| ss_cold | 4.2 | 30 | 4.07 | 3.57 | 4.58 | 1.12 | 4.58 |
+| ss_cold | 4.2 | 10 | 3.91 | 3.57 | 4.58 | 1.18 | 4.58 |
+| ff_hot | 2.0 | 100 | 3.44 | 3.44 | 3.54 | 0.87 | 3.54 |
+| ff_hot | 2.0 | 30 | 3.01 | 2.42 | 3.53 | 0.62 | 3.53 |
+| ff_hot | 2.0 | 10 | 2.93 | 2.65 | 3.53 | 0.67 | 3.53 |
+| ff_hot | 4.2 | 100 | 3.44 | 3.44 | 3.91 | 0.87 | 4.55 |
+| ff_hot | 4.2 | 30 | 3.03 | 2.59 | 3.91 | 0.62 | 4.55 |
+| ff_hot | 4.2 | 10 | 2.95 | 2.66 | 3.91 | 0.67 | 4.55 |
 
-An edge of 9 V in 100 ns leaves 0.52 V to the 5 V limit at ss_cold and 2.0 V.
-The 30 and 10 ns edges read lower, at most 4.05 V on the pull-up (ss_cold, 4.2
-V, inside the pull-up pulse), but they were run at these two corners only and
-outside CI, so the edge limit of section 3 stays at 9 V in 100 ns. The
-`stress` bench holds the 100 ns edge 1.4 us after an open at 0.1 V on the
-`vgs` row at every corner and both supplies.
+An edge of 9 V in 100 ns inside the pull-up pulse leaves 0.39 V to the 5 V
+limit, on XMPV at ss_cold and 4.2 V, where its sink's current and the edge's
+both run through its clamp. The 30 and 10 ns edges read at most 4.58 V, but
+they were run at these two corners only and outside CI, so the edge limit of
+section 3 stays at 9 V in 100 ns. The lowest n-well voltage through the
+edges is -0.078 V. The `stress` bench holds the 100 ns edge 1.4 us after an
+open at 0.1 V on the `vgs` row at every corner and both supplies.
 
 ### 4.4 Supply
 
@@ -660,7 +708,7 @@ The figures are compared below, in nC and uA.
 |---|---|---|---|
 | Generator charge | 297.0 nC | 296.7 nC | +0.1 % |
 | Delivered charge | 294.7 nC | 294.3 nC | +0.1 % |
-| Battery charge, CTRL rising to 3 us after it falls | 15.1 nC | 18.6 nC | -18.8 % |
+| Battery charge, CTRL rising to 3 us after it falls | 15.1 nC | 18.6 nC | -18.9 % |
 | Battery current on the plateau | 144 uA | 168 uA | -14.5 % |
 
 The transistor run also gives 2.43 nC diverted from the generator (its
@@ -690,10 +738,14 @@ open switch of the other arm blocks the difference in either direction.
 The timing rules follow from the rows of section 4. Each switch's CTRL must
 rise at least 2 us (the wake-up limit) before its phase current starts, and
 fall at the end of the phase. The generator may return to its baseline before,
-with or after CTRL's fall: with a return from 9 V to 0.1 V in 100 ns starting
-anywhere from 0.8 us before to 0.5 us after it, to 4.5 V in 100 ns starting
-0.2 us after it, or to 0.1 V in 3 us from it, the switch carries under 10 uA
-within 0.86 us of CTRL at every corner and both supplies (section 4.2.3). The
+with or after CTRL's fall, over 100 ns to 2 us, starting anywhere from 1 us
+before to 0.4 us after it, or over 3 us starting with it. Over that range the
+switch carries under 10 uA within 0.86 us of CTRL at every corner and both
+supplies: `make release` steps a return from 9 V to 0.1 V over 0.1, 0.2,
+0.3, 0.5, 0.7, 1 and 2 us against its start, and the sign-off adds a 3 us
+return, a 1 us return from 5 V and a return to 4.5 V (section 4.2.3). Other
+starting levels, lengths over 2 us that do not start with CTRL's fall, and
+starts outside that window were not run. The
 two CTRL inputs must never be high together, and the second phase's CTRL may
 rise only 1 us (the turn-off limit) after the first phase's falls, so the
 interphase gap is at least 1 us. The generator's compliance must allow for the

@@ -571,3 +571,56 @@ the new latch as the kick began, so the kick stopped at 1.5 V and the switch
 stayed closed in the run. At 5, 2 and 1 ns the same case turns off in
 0.29 us with K down to 1.0 V, so that run is now at a 1 ns step (`make
 holdup`).
+
+## 30. Turn-off lost when the generator returns over 0.7 to 2 us
+
+With the generator falling from 9 V to 0.1 V over about 0.7 to 2 us around
+CTRL's fall, the switch stayed closed at every corner at 2.0 V, and at
+2.5 V. On the `release` bench (`signoff sim signoff/wurgate.toml release
+--corner ss_cold --at vdd=2.0 --at fall=1u`, before the fix) it conducted
+through the whole 1.7 us after CTRL with the fall starting at CTRL or 0.2 or
+0.3 us after it, and with the fall to 4.5 V; VSG was still 2.6 to 2.8 V at
+the end. The `release` rows held only 100 ns falls, which end before the
+second kick, and one 3 us fall, which moves S too slowly to undo a kick.
+
+S falls at about 9 V/us and carries G with it through the compensation
+capacitor. P follows S down only on the drain junctions, 0.9 V above it.
+Each kick takes P about 1.1 V below S, but K then holds P through the
+coupling capacitor, so S takes the margin back at its own slew rate within
+about 0.2 us, before the pull-up has lifted G. The second kick comes while S
+is still falling and is lost the same way, and after the pulse only the
+1.5 Mohm hold lifts G.
+
+| Change tried | Result |
+|---|---|
+| a sink from P into VNEG through a GND-gated cascode in its own p-well, fed from KB through a resistor | KB at GND is still 2 to 4 V above VNEG, so the sink ran while ON was high, took P below GND at low S and opened the switch before CTRL fell |
+| the same, its feed switched from VCC by N3, 13 to 22 uA | every `release` row met (0.80 us at most), but P kept only 1.0 V below S through a 0.7 us fall, as 1.4 pF of P took most of the current; and at 4.2 V the gate clamp's current from S went into VNEG, which raised the pump's forward bias from 0.25-0.30 to 0.35-0.42 V |
+| a second pull-up, its gate PV pulled three diodes below S by a W 64 Widlar sink to GND | every row met, 0.47 us at most for the 0.7 to 2 us falls; but a 100 ns S fall with ON high coupled the sink's gate VB 0.30 V below GND through the output's overlap |
+| the same with VB held to GND by a switch on the pulse's end | VB fell at once at the pulse end and coupled PV 0.49 V below GND at low S |
+| the same with that switch gated by ON | ON rising during the pulse (the `close` bench's 0.3 us pulse) still coupled PV 0.50 to 0.59 V below GND |
+
+The tie now has a second pull-up, XMPV, W 60 as XMPU, whose gate PV has no
+coupling capacitor. From the fire to the pulse end a Widlar sink to GND,
+W 8 with 4.7 kohm of degeneration (14 uA at ss_cold and 2.0 V, 48 uA at
+ff_hot and 4.2 V), pulls PV down to three diodes below S, so XMPV stays on
+for as long as S falls, down to about 2 V; below that, the kicked pull-up
+does the work. PV is tied to S while ON is high by a lock from the same gate
+Q as P, and the sink's gate is held at GND by a switch gated by ON. The rows
+`turn_off_return_ramp` (falls of 0.7, 1 and 2 us from CTRL),
+`turn_off_return_ramp_edge` (1 us, starting 0.3 us before or 0.2 us after)
+and `turn_off_return_ramp_5v` (from 5 V) hold the case at every corner and
+both supplies.
+
+What else moved, in the benches rerun after the change (`signoff sim
+signoff/wurgate.toml BENCH` for stress, close, pulse, turnoff, release, pump
+and idle at every corner, and `make edge`, `make turnoff`, `make holdup`,
+`make crossings`): the turn-off after a close at VIN 9 V, which the second
+pull-up now serves, takes 0.219 to 0.226 us over the 20 mismatch samples at
+ff_hot and 4.2 V (0.264 to 0.275 us before). The tie's forward bias at the
+`close` bench's closes rises from about 0.09 to 0.15 V at ss_cold and 2.0 V,
+on XMVS when ON rises during the pulse; its worst, 0.24 V at ff_hot and
+4.2 V, is unchanged. On the `edge` bench XMPV now carries the largest
+gate-source voltage at ss_cold and 4.2 V, 4.61 V for a 9 V edge in 100 ns
+0.3 us after CTRL, where its sink's current and the edge's both run through
+its clamp. The pump's forward bias moves from 0.346 to 0.347 V; the stress
+figures and the idle current do not move.
