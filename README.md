@@ -195,36 +195,37 @@ the core and runs `signoff run` on both configurations in `signoff/`, the
 drawn core's beside the macro's, and prints its time.
 
 The table below gives the time of each run of the macro's benches in one
-clean-clone `CI=true bash .ci/run` at commit 9c7c0a7, with nothing else
+clean-clone `CI=true bash .ci/run` at commit cf5ae0a, with nothing else
 running on the machine, in seconds, read from each run folder's file times.
 The sign-off runs eight at once, and each ngspice run is one thread. The
 corner columns give the longest run at that corner over both supplies.
 
 | Bench | Runs | tt | ss_cold | ss_hot | ff_hot | Mismatch samples | Total |
 |---|---|---|---|---|---|---|---|
-| `clamp` | 48 | 26 | 34 | 30 | 28 | tt 20 x 39 at most, ss_cold 20 x 35 at most | 1417 |
-| `release` | 56 | 24 | 26 | 22 | 20 | | 1067 |
-| `pulse` (1 ns step, trtol 15) | 10 | 118 | 116 | 126 | 115 | | 1061 |
-| `stress` | 8 | 89 | 102 | 92 | 83 | | 700 |
-| `close` (with the power-up) | 8 | 63 | 70 | 78 | 63 | | 532 |
-| `pump` | 8 | 44 | 48 | 46 | 44 | | 354 |
-| `turnoff` | 20 | | | | | ff_hot 20 x 19 at most | 348 |
-| `model` | 4 | 67 | 66 | 64 | 68 | | 265 |
-| `ron` | 4 | 36 | 37 | 38 | 51 | | 163 |
-| `model_clamp`, `loop`, `leak`, `idle` | 14 | | | | | | 27 |
+| `release` | 104 | 32 | 31 | 30 | 30 | | 2330 |
+| `clamp` | 48 | 28 | 28 | 26 | 25 | tt 20 x 32 at most, ss_cold 20 x 35 at most | 1416 |
+| `pulse` (1 ns step, trtol 15) | 10 | 154 | 153 | 168 | 151 | | 1362 |
+| `stress` | 8 | 91 | 95 | 84 | 82 | | 682 |
+| `close` (with the power-up) | 8 | 79 | 89 | 103 | 86 | | 674 |
+| `pump` | 8 | 57 | 63 | 60 | 57 | | 452 |
+| `turnoff` | 20 | | | | | ff_hot 20 x 25 at most | 419 |
+| `model` | 4 | 70 | 76 | 75 | 80 | | 301 |
+| `ron` | 4 | 48 | 44 | 47 | 51 | | 190 |
+| `model_clamp`, `loop`, `leak`, `idle` | 14 | | | | | | 28 |
 
-That run took 772 s on 8 cores, inside the 15-minute aim. The macro's rows took 752 s, its two planted
-faults 7 s, and the drawn core's configuration, which ran beside the
-macro's, 70 s for its benches and 32 s for DRC, LVS and extraction. The runs
-above add up to 5,934 s. Its CPU time was not measured. The `release` bench is
-56 runs of about 20 s. The longest run, 126 s of
-`pulse`, is under a third of the 30 minutes that a bench may take, and the
-longest `stress` run, 102 s, under a third of its 10. The clean-clone run of
-commit 2f5cd11, recorded here before, took 1596 s with its `pulse` runs at
-282 to 307 s; the two were not run side by side on one machine, so how much
-of the difference is the machine's is not known. `pulse` runs twice at tt and
-3.0 V, once for the typical function row and once for the active-current
-row.
+That run took 1017 s on 8 cores, over the 15-minute aim. The macro's rows
+took 996 s, and the drawn core's configuration, which ran beside the
+macro's, 89 s. The runs above add up to 7,854 s. The `release` bench is 104
+runs of about 22 s, 48 of them for the returns of 0.7 to 2 us and from 5 V,
+about 1,100 s. The rest of the time grew too: on the same machine on the
+same day, with the two commits' runs side by side (four at once), `signoff
+sim signoff/wurgate.toml pulse --corner ss_hot` took 175 s at commit
+a824344, before the second pull-up, and 182 s at cf5ae0a, against a longest `pulse` run of 126 s recorded for commit 9c7c0a7;
+so most of the rise in the other benches is the machine's, and how much
+cannot be told from these runs. The longest run, 168 s of `pulse`, is under
+a third of the 30 minutes that a bench may take, and the longest `stress`
+run, 95 s, under a third of its 10. `pulse` runs twice at tt and 3.0 V, once
+for the typical function row and once for the active-current row.
 
 With six mismatch samples at the worst corners, outside CI, the stress
 figures hold (`signoff sim signoff/wurgate.toml stress --corner ss_cold --at vdd=4.2

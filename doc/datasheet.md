@@ -169,7 +169,7 @@ The timing figures are read on the pulses of the `pulse` bench (electrode
 | Wake-up, model | the same, VCC 2.0 V | 0.59 | 0.65 | 0.86 | us | model | `signoff sim signoff/wurgate.toml model --corner ss_hot` |
 | Turn-off | CTRL falling to switch current under 10 uA | 0.28 | 0.36 | 0.46 | us | extracted core | `signoff sim signoff/wurgate.toml pulse --corner ss_hot` |
 | Turn-off after a close at VIN 9 V, mismatch | 20 samples, ff_hot, 4.2 V, last time above 10 uA | 0.219 | | 0.226 | us | extracted core | `signoff sim signoff/wurgate.toml turnoff --samples 20` |
-| Turn-off, generator returning | VIN 9 V to 0.1 V in 100 ns starting 0.8 us before to 0.3 us after CTRL falls, to 4.5 V, or to 0.1 V in 0.7, 1, 2 or 3 us; 1 us starting 0.3 us before or 0.2 us after; 5 V to 0.1 V in 1 us; last time above 10 uA | 0.23 | | 0.85 | us | extracted core | `signoff sim signoff/wurgate.toml release --corner ss_cold` |
+| Turn-off, generator returning | VIN 9 V to 0.1 V in 100 ns starting 0.8 us before to 0.3 us after CTRL falls, to 4.5 V, or to 0.1 V in 0.7, 1, 2 or 3 us; 1 us starting 0.3 us before or 0.2 us after; 5 V to 0.1 V in 1 us; last time above 10 uA | 0.22 | | 0.85 | us | extracted core | `signoff sim signoff/wurgate.toml release --corner ss_cold` |
 | Clamp settling | VCC ramp with VIN at 9 V, then CTRL, to 5 % of the clamp voltage | 0.51 | | 1.34 | us | extracted core | `signoff sim signoff/wurgate.toml clamp --corner ss_hot` |
 | Power-up with CTRL high | VCC good to on-resistance within twice its final value, VIN 0.1 V, VCC 0 to 2.0 or 4.2 V in 10 us | 0 | 0 | 0 | us | extracted core | `signoff sim signoff/wurgate.toml close --corner ss_cold` |
 | Slew window | arming (ON high and DRV switched) to the end of the strong pull-down, VCC 2.0 V | | 1.16 | | us | model deck `window` | `signoff sim signoff/wurgate.toml model --corner tt` |
