@@ -229,15 +229,15 @@ XRKR  KRF  K    GND  sky130_fd_pr__res_high_po W=0.35 L=24
 * pull-up does the work.
 XMPV  G    PV   S    S    sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ W 60, as XMPU: G and its compensation capacitor within 0.1 us
 XMV1  V1   V1   S    S    sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gate clamp, VSG of XMPV 4.3 V at ss -20 C and 2.0 V; W 10 for the sink's 50 uA at most
-XMV2  V2   V2   V1   S    sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMV3  PV   PV   V2   S    sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMV2  V2   V2   V1   S    sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as XMV1
+XMV3  PV   PV   V2   S    sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as XMV1
 XRPV  S    PV   GND  sky130_fd_pr__res_high_po W=0.35 L=1000  $ 1 Mohm, as XRP, returns PV to S after the pulse
 * lock, from the same Q as XML, so PV stays at S while ON is high
 * W 4, as PV carries only XMPV's gate. At W 40 its gate let Q follow a fast
 * S edge on the open switch, so XML no longer held XMPU: 4.61 V against
 * 3.91 V of VSG at ss -20 C and 4.2 V, IN stepped 9 V in 10 ns 0.3 us after
 * CTRL (the edge bench).
-XMLV  PV   Q    S    S    sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLV  PV   Q    S    S    sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W 4, see above
 
 * PV sink, on from the fire to the pulse end (KB)
 * A Widlar source: 14 uA at ss -20 C and 2.0 V, 48 uA at ff 85 C and 4.2 V,
@@ -245,14 +245,14 @@ XMLV  PV   Q    S    S    sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16
 * gate-drain overlap coupled VB's fall into PV at low S and forward biased
 * PV 0.5 V to the p-well.
 XRVB  KB   VB   GND  sky130_fd_pr__res_high_po W=0.35 L=200  $ 200 kohm feed, 4 to 16 uA
-XMVB  VB   VB   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=2  L=2 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XMVS  PV   VB   VS   GND  sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMVB  VB   VB   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=2  L=2 ad=0.58  as=0.58  pd=4.58   ps=4.58  $ input, as the lock sink's XMNB
+XMVS  PV   VB   VS   GND  sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ W 8 with XRVS sets 14 to 48 uA and keeps the overlap on PV small
 XRVS  VS   GND  GND  sky130_fd_pr__res_high_po W=0.69 L=10  $ about 4.7 kohm of degeneration
 * While ON is high, an S edge couples through XMVS into VB, and at W 1 this
 * switch holds VB at GND. Gated by ON and not by the pulse, so VB falls
 * through the 200 kohm at the pulse end rather than at once, which coupled PV
 * 0.5 V below GND at low S.
-XMVR  VB   ON   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVR  VB   ON   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum size
 
 * ----------------------------------------------------------------------------
 * S floor, on for the slew window and the turn-off
